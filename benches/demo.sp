@@ -1,0 +1,32 @@
+* HIPRIM demonstration, 40 mV pp at the 2 MHz centre
+.include benches/fixture.inc
+.include netlists/hiprim.spice
+
+.param range_v=0
+VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
+.options method=gear reltol=1e-4
+.save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.topr) v(xdut.hold) v(xdut.v1)
+
+.control
+set num_threads=1
+set band_lo = 0.4e6
+set band_hi = 10e6
+.endc
+.include benches/centre.ctl
+
+.control
+echo "centre_mhz = $centre_mhz"
+set tone_hz = $centre
+set tone_s = 20e-6
+set tone_mvpp = 40
+set window = 8e-6
+set fail_value = 1000
+set record = demo.txt
+.endc
+.include benches/tone.ctl
+
+.control
+echo "set_us = $result_us"
+echo "pin_mvpp = $pin_mvpp"
+.endc
+.end

@@ -1,0 +1,34 @@
+* HIPRIM ring-down after a half-sine kick at the centre
+.control
+
+* Clear the results of any earlier pass
+unset decay kick_w stop step_max
+
+* Kick for half a period after the hold
+let period = 1/$centre
+let kick_w = period/2
+let stop = $kick_s + 12*period
+let step_max = period/50
+set kick_w = $&kick_w
+set stop = $&stop
+set step_max = $&step_max
+alterparam op_on=0
+alterparam kick_mv = 20
+alterparam kick_s = $kick_s
+alterparam kick_w = $kick_w
+reset
+tran $step_max $stop 0 $step_max
+
+* Compare the swing ten periods on with the first
+let rest_window = (time ge ($kick_s - 1e-6)) and (time le $kick_s)
+let rest = mean(v(xdut.v1)*rest_window)/mean(rest_window)
+let swing = abs(v(xdut.v1) - rest)
+let first_window = (time ge $kick_s) and (time le ($kick_s + 1.5*period))
+let tenth_window = (time ge ($kick_s + 10*period)) and (time le ($kick_s + 11*period))
+let first = vecmax(swing*first_window)
+let tenth = vecmax(swing*tenth_window)
+let decay = tenth/first
+set decay = $&decay
+alterparam kick_mv = 0
+destroy all
+.endc

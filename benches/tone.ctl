@@ -1,0 +1,70 @@
+* HIPRIM tone run with the start guard
+.control
+
+* Clear the results of any earlier pass
+unset result_us pin_mvpp source_mvpp stop step_max
+
+* Size the source for tone_mvpp at the pin
+alterparam op_on=1
+reset
+ac lin 1 $tone_hz $tone_hz
+let pin_gain = vm(vmon)
+let source_mvpp = $tone_mvpp/pin_gain
+set source_mvpp = $&source_mvpp
+destroy all
+
+* Run from the supply ramp to just past the window
+alterparam op_on=0
+alterparam tone_hz = $tone_hz
+alterparam tone_mvpp = $source_mvpp
+alterparam tone_s = $tone_s
+reset
+let stop = $tone_s + $window
+let step_max = 1/(25*$tone_hz)
+if step_max gt 20e-9
+  let step_max = 20e-9
+end
+set stop = $&stop
+set step_max = $&step_max
+tran $step_max $stop 0 $step_max
+
+* Guard: hold over, FLAG low, both detectors at rest
+let vdd_level = vecmax(v(vdd))
+let before = (time ge ($tone_s - 0.5e-6)) and (time le $tone_s)
+let hold_before = vecmax(v(xdut.hold)*before)
+let flag_before = vecmax(v(flag)*before)
+let rest_error = vecmax(abs(v(xdut.ins) - v(xdut.topr))*before)
+let guard_ok = (hold_before lt 0.5*vdd_level) and (flag_before lt 0.1*vdd_level) and (rest_error lt 5e-3)
+
+* First rise of FLAG after the tone starts, or the window
+let rising = (time ge $tone_s) and (v(flag) gt 0.5*vdd_level)
+let first_rise = vecmin(time + 1*(1 - rising)) - $tone_s
+if first_rise gt $window
+  let first_rise = $window
+end
+let first_rise_us = first_rise*1e6
+
+* Ripple measured at the pin over the last microsecond
+let last = time ge ($stop - 1e-6)
+let pin_mean = mean(v(vmon)*last)/mean(last)
+let pin_ripple = (v(vmon) - pin_mean)*last
+let pin_mvpp = (vecmax(pin_ripple) - vecmin(pin_ripple))*1e3
+set pin_mvpp = $&pin_mvpp
+
+* Report a failing figure when the guard trips
+if guard_ok
+  set result_us = $&first_rise_us
+else
+  let rest_error_mv = rest_error*1e3
+  echo "guard failed: hold $&hold_before V, flag $&flag_before V, detector rest error $&rest_error_mv mV"
+  set result_us = $fail_value
+end
+
+* Keep the waveforms when a record is asked for
+if $?record
+  set wr_singlescale
+  set wr_vecnames
+  wrdata $record v(vmon) v(xdut.ins) v(xdut.inr) v(flag) v(xdut.hold)
+end
+destroy all
+.endc

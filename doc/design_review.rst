@@ -1,0 +1,154 @@
+HIPRIM design review
+====================
+
+The plan was reviewed before any design work, and a second review of the plan
+followed. Each row below gives the failing case that was found, its severity,
+the fix that is built, and the bench or run that would fail if the fault came
+back. Bench names are those of ``signoff/hiprim.toml``. Where the run that
+covers a case is not built yet, the row says so, and the case stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With one common-mode level at 1.08 V and -40 C, the gain stages' PMOS
+       tails leave saturation and a 40 mV pp tone never sets FLAG.
+     - serious
+     - Two levels from ``hiprim_bias``: VCM for the filter's NMOS pairs and VBP
+       for the gain stages' PMOS pairs.
+     - flag_low and flag_high at slow_cold (rows flag_set_low to
+       flag_quiet_high); the crossing run at ss, 1.08 V, 125 C is not built yet.
+   * - R2
+     - A 1 kohm range switch and the OTA output conductances add 12 uS of
+       damping in the low range, so Q falls to 1.56 and the two ranges'
+       thresholds differ by about 20 %.
+     - serious
+     - Range switches under 200 ohm at slow_cold, and Q and the centre gain set
+       against the whole damping at V1.
+     - ac at every corner (q_low, q_high) and the project row
+       threshold_range_split (at most 10 %).
+   * - R3
+     - Gain stages of x3.3 within 10 % at 100 MHz need 120 uA each, close to
+       the supply limit.
+     - serious
+     - Filter gain of 4 and two stages of 2.3 with 230 MHz of gain-bandwidth,
+       gain set by rppd ratios.
+     - supply at tt (row supply_current), flag_high at fast_hot, threshold at
+       every corner.
+   * - R4
+     - At power-up the couplers' settling is amplified in band and reaches the
+       signal detector only, so FLAG rises on a quiet rail.
+     - serious
+     - ``hiprim_hold`` holds FLAG low from power-up and shorts the bias
+       resistors of the coupler, both gain stages and both detectors meanwhile.
+       Its timer needs no IBIAS.
+     - startup at every corner (rows startup_quiet and startup_ready).
+   * - R5
+     - After a power-up in the 20 MHz range, the floating bottom plates of the
+       switched capacitors are grounded at the first RANGE change, and the
+       filter rings long enough to set FLAG.
+     - serious
+     - Every switched bottom plate is bled to VSS through about 2 Mohm of
+       rhigh, and every RANGE edge restarts the hold.
+     - startup, which powers up with RANGE = 1 and switches it at 25 us and
+       40 us.
+   * - R6
+     - A short detector device leaves saturation at the trip point at ff and
+       125 C, and the threshold window cannot hold.
+     - serious
+     - A long detector device with at least 4 UT left at the trip point, a
+       shorter lift, and a threshold window split into detector, gain stages
+       and centre gain.
+     - flag_low and flag_high at fast_hot; the threshold at the crossings is
+       not built yet.
+   * - R7
+     - The hold ripple at the comparator was larger than the hysteresis, so
+       FLAG toggled at the tone frequency just above the threshold.
+     - serious
+     - Matched filter capacitors on both string tops.
+     - threshold, whose project rows threshold_chatter_low and
+       threshold_chatter_high fail on any FLAG edge after the first rise.
+   * - R8
+     - The mismatch budget of the threshold summed to more than its share and
+       left out the filter's tail mirrors.
+     - minor
+     - A shorter lift, filter tail mirrors of at least 40 um2, and a gain
+       mismatch line in the budget.
+     - threshold with 30 samples at slow_cold (rows threshold_sigma_low and
+       threshold_sigma_high).
+   * - R9
+     - With an input Gm of 40 uS the noise in the 20 MHz range exceeded its
+       budget.
+     - minor
+     - Input Gm of 80 uS.
+     - noise (stretch rows).
+   * - R10
+     - A failed operating point can leave the latch high, so a set time of 0
+       passes, and the start-up run was exactly as long as its limit.
+     - serious
+     - Every tone bench checks, just before its tone, that HOLD has ended,
+       FLAG is low and the signal string top sits within 5 mV of the replica
+       string top, and prints a failing figure otherwise. Each run ends just
+       past its limit.
+     - the tone benches, and the planted fault that swaps the comparator's
+       inputs, which must fail typical_flag_set_high.
+   * - R11
+     - The tolerance of IBIAS was unstated, and with IBIAS open FLAG floated.
+     - minor
+     - IBIAS is 10 uA plus or minus 10 %, the hold runs without IBIAS, and a
+       weak pull in the comparator sends FLAG high once the hold ends when the
+       bias is lost.
+     - crossing runs at 0.9, 1.1 and 0 times IBIAS, not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - On a 100 us supply ramp the RC timer ends the hold before any bias
+       flows, so FLAG can rise on a quiet rail.
+     - serious
+     - A supply level detector that needs no IBIAS keeps the timer capacitor
+       discharged until the supply can bias the macro.
+     - the project row startup_slow_quiet (bench startup_slow) at every
+       corner.
+   * - S2
+     - Row 1 asks for extracted layout, but the flag benches run on schematics,
+       so row 1 could be reported met without having been shown.
+     - serious
+     - flag_low and flag_high must run with the extracted detector pair,
+       replica tap and comparator in the top.
+     - not built yet: the layout is the next step, and row 1 stays in
+       ``signoff/pending`` until then.
+   * - S3
+     - String-top capacitors of 1 pF cut the hold ripple only 2.4 times at the
+       lowest allowed centre, leaving more than half the hysteresis.
+     - serious
+     - String-top capacitors of 2.7 pF and 0.27 pF.
+     - threshold_chatter_low and threshold_chatter_high at every corner.
+   * - S4
+     - The 5 mV rest window rejects over a quarter of good mismatch samples,
+       which truncates the threshold's distribution.
+     - serious
+     - The threshold bench checks settling instead (under 1 mV of change in
+       the last microsecond before the ramp), keeps every sample, and fails
+       the run on an unsettled one.
+     - the threshold reading's own tests, and the 30-sample threshold rows.

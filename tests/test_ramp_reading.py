@@ -1,0 +1,113 @@
+"""Threshold reading from amplitude-ramp records."""
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from model import ramp_reading
+from model.ramp_reading import RecordError, read_threshold
+
+CASES = pathlib.Path(__file__).parent / "cases"
+TONE_HZ = 2e6
+START_S = 20e-6
+END_S = 180e-6
+VDD = 1.2
+RATE_MVPP_PER_S = 32.0 / (END_S - START_S)
+
+
+def amplitude_mvpp(time):
+    return np.clip((time - START_S) * RATE_MVPP_PER_S, 0.0, None)
+
+
+def write_record(folder, band, trip_mvpp, columns=("time", "vmon", "flag", "gap"), chatter=False):
+    """Write a ramp record whose FLAG rises when the amplitude passes trip_mvpp."""
+    time = np.arange(0.0, END_S + 1e-6, 1.0 / TONE_HZ / 60)
+    vmon = VDD + 0.5e-3 * amplitude_mvpp(time) * np.sin(2 * math.pi * TONE_HZ * (time - START_S))
+    trip_s = START_S + trip_mvpp / RATE_MVPP_PER_S
+    flag = VDD * np.clip((time - trip_s) / 2e-9, 0.0, 1.0)
+    if chatter:
+        dip = (time > trip_s + 5e-6) & (time < trip_s + 6e-6)
+        flag[dip] = 0.0
+    gap = np.where(time < trip_s, 0.115, -0.01)
+    values = {"time": time, "vmon": vmon, "flag": flag, "gap": gap}
+    with open(folder / f"ramp_{band}.txt", "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*(values[name] for name in columns)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    with open(folder / f"ramp_{band}.meta", "w") as handle:
+        handle.write(f"tone_hz {TONE_HZ}\nstart_s {START_S}\nend_s {END_S}\nvdd {VDD}\n")
+    return folder / f"ramp_{band}.txt", folder / f"ramp_{band}.meta"
+
+
+@pytest.mark.parametrize("trip_mvpp", [12.0, 18.0, 26.0])
+def test_known_ramp_reads_within_two_percent(tmp_path, trip_mvpp):
+    reading = read_threshold(*write_record(tmp_path, "low", trip_mvpp))
+    assert reading.threshold_mvpp == pytest.approx(trip_mvpp, rel=0.02)
+    assert reading.extra_edges == 0
+
+
+def test_column_order_is_read_from_the_header(tmp_path):
+    paths = write_record(tmp_path, "low", 18.0, columns=("gap", "flag", "time", "vmon"))
+    assert read_threshold(*paths).threshold_mvpp == pytest.approx(18.0, rel=0.02)
+
+
+def test_chatter_after_the_first_rise_is_counted(tmp_path):
+    reading = read_threshold(*write_record(tmp_path, "low", 18.0, chatter=True))
+    assert reading.threshold_mvpp == pytest.approx(18.0, rel=0.02)
+    assert reading.extra_edges == 2
+
+
+def test_swapped_flag_and_vmon_columns_fail(tmp_path):
+    record, meta = write_record(tmp_path, "low", 18.0)
+    lines = record.read_text().splitlines()
+    lines[0] = "time flag vmon gap"
+    record.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError, match="swapped|FLAG"):
+        read_threshold(record, meta)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(RecordError, match="no such file"):
+        read_threshold(tmp_path / "ramp_low.txt", CASES / "ramp_low.meta")
+
+
+def test_empty_record_fails(tmp_path):
+    (tmp_path / "ramp_low.txt").write_text("")
+    with pytest.raises(RecordError, match="empty"):
+        read_threshold(tmp_path / "ramp_low.txt", CASES / "ramp_low.meta")
+
+
+def test_garbled_record_fails():
+    with pytest.raises(RecordError, match="not a number|fields"):
+        read_threshold(CASES / "ramp_garbled.txt", CASES / "ramp_low.meta")
+
+
+def test_unsettled_inputs_fail(tmp_path):
+    record, meta = write_record(tmp_path, "low", 18.0)
+    data = np.loadtxt(record, skiprows=1)
+    data[:, 3] += np.where(data[:, 0] < START_S, data[:, 0] * 1e3, 0.0)
+    np.savetxt(record, data, header="time vmon flag gap", comments="")
+    with pytest.raises(RecordError, match="moved"):
+        read_threshold(record, meta)
+
+
+def test_main_prints_no_figure_for_a_broken_record(tmp_path, capsys):
+    write_record(tmp_path, "low", 18.0)
+    (tmp_path / "ramp_high.txt").write_text("time vmon flag gap\n1 2 3\n")
+    (tmp_path / "ramp_high.meta").write_text((CASES / "ramp_low.meta").read_text())
+    assert ramp_reading.main(str(tmp_path)) == 1
+    printed = capsys.readouterr().out
+    assert "low_mvpp = " in printed
+    assert "high_mvpp" not in printed
+    assert "range_split_pct" not in printed
+
+
+def test_main_prints_both_ranges_and_their_split(tmp_path, capsys):
+    write_record(tmp_path, "low", 18.0)
+    write_record(tmp_path, "high", 20.0)
+    assert ramp_reading.main(str(tmp_path)) == 0
+    printed = capsys.readouterr().out
+    split = float(printed.split("range_split_pct = ")[1].split()[0])
+    assert split == pytest.approx(200 * 2 / 38, rel=0.03)
