@@ -4,6 +4,7 @@
 
 .param range_v=0
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
+.options klu
 .save v(vmon) v(xdut.v1)
 
 * Sweep the 2 MHz range

@@ -2,9 +2,20 @@
 .include benches/fixture.inc
 .include netlists/hiprim.spice
 
+* Leaf cells, which signoff supplies to its own benches
+.include netlists/hiprim_coupler.spice
+.include netlists/hiprim_ota.spice
+.include netlists/hiprim_bandpass.spice
+.include netlists/hiprim_gain_stage.spice
+.include netlists/hiprim_detector_pair.spice
+.include netlists/hiprim_replica_tap.spice
+.include netlists/hiprim_comparator.spice
+.include netlists/hiprim_bias.spice
+.include netlists/hiprim_hold.spice
+
 .param range_v=0
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.topr) v(xdut.hold) v(xdut.v1)
 
 .control

@@ -6,7 +6,7 @@ unset input_uvrms
 alterparam op_on=1
 reset
 ac lin 1 $centre $centre
-let gate_gain = vm(xdut.gs)/vm(vmon)
+let gate_gain = vm(xdut.xdet.gate_s)/vm(vmon)
 set gate_gain = $&gate_gain
 destroy all
 
@@ -15,7 +15,7 @@ let f_start = $centre/10
 let f_stop = $centre*10
 set f_start = $&f_start
 set f_stop = $&f_stop
-noise v(xdut.gs) VREG dec 40 $f_start $f_stop
+noise v(xdut.xdet.gate_s) VREG dec 40 $f_start $f_stop
 setplot noise2
 let input_uvrms = onoise_total/$gate_gain*1e6
 set input_uvrms = $&input_uvrms

@@ -4,7 +4,7 @@
 
 .param range_v=0
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(vmon) v(xdut.v1)
 
 * Kick the 2 MHz range at its centre

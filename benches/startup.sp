@@ -3,7 +3,7 @@
 .include netlists/hiprim.spice
 
 VRNG rsrc 0 PWL(0 0 {ramp_s} {vdd} 25u {vdd} 25.2u 0 40u 0 40.2u {vdd})
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(vdd) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.hold)
 
 .control

@@ -4,29 +4,29 @@
 
 .param range_v=0
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.hold) v(xdut.v1)
 
-* Ramp the 2 MHz range from 0 to 32 mV pp over 160 us
+* Ramp the 2 MHz range from 0 to 48 mV pp over 120 us
 .control
 set num_threads=1
 set band_lo = 0.2e6
 set band_hi = 20e6
 set record = ramp_low.txt
 set meta = ramp_low.meta
-set ramp_len = 160e-6
+set ramp_len = 120e-6
 .endc
 .include benches/centre.ctl
 .include benches/ramp.ctl
 
-* Ramp the 20 MHz range over 16 us
+* Ramp the 20 MHz range over 12 us
 .control
 alterparam range_v=1
 set band_lo = 2e6
 set band_hi = 200e6
 set record = ramp_high.txt
 set meta = ramp_high.meta
-set ramp_len = 16e-6
+set ramp_len = 12e-6
 .endc
 .include benches/centre.ctl
 .include benches/ramp.ctl

@@ -20,7 +20,12 @@ alterparam tone_mvpp = $source_mvpp
 alterparam tone_s = $tone_s
 reset
 let stop = $tone_s + $window
+* Steps of a 25th of the period, at least 2 ns: above 20 MHz the error
+* control keeps the tone, and the pin figure shows its amplitude
 let step_max = 1/(25*$tone_hz)
+if step_max lt 2e-9
+  let step_max = 2e-9
+end
 if step_max gt 20e-9
   let step_max = 20e-9
 end
@@ -44,8 +49,12 @@ if first_rise gt $window
 end
 let first_rise_us = first_rise*1e6
 
-* Ripple measured at the pin over the last microsecond
-let last = time ge ($stop - 1e-6)
+* Ripple measured at the pin over the last tone period, at least 1 us
+let pin_window = 1/$tone_hz
+if pin_window lt 1e-6
+  let pin_window = 1e-6
+end
+let last = time ge ($stop - pin_window)
 let pin_mean = mean(v(vmon)*last)/mean(last)
 let pin_ripple = (v(vmon) - pin_mean)*last
 let pin_mvpp = (vecmax(pin_ripple) - vecmin(pin_ripple))*1e3

@@ -1,0 +1,34 @@
+* HIPRIM supply ripple monitor
+.subckt hiprim VDD VSS VMON IBIAS RANGE FLAG
+
+* Bias, range logic and hold
+XBIAS IBIAS RANGE vcm vbp shi slo ib_bpf ib_g1 ib_g2 ib_det ib_cmp VDD VSS hiprim_bias
+XHOLD shi hold holdb VDD VSS hiprim_hold
+
+* Couple the rail and select the band
+XCPL VMON in vcm hold holdb VDD VSS hiprim_coupler
+XBPF in v1 vcm slo ib_bpf VDD VSS hiprim_bandpass
+
+* Amplify
+XG1 v1 g1 q1 vbp ib_g1 hold holdb VDD VSS hiprim_gain_stage
+XG2 g1 g2 q2 vbp ib_g2 hold holdb VDD VSS hiprim_gain_stage
+
+* Detect against the replica
+XDET g2 q2 ds dr ins topr ps pr ib_det shi slo hold holdb VDD VSS hiprim_detector_pair
+XTAP ins ds topr dr inr pfs pfr slo VSS hiprim_replica_tap
+
+* Hold capacitors C4, 1.6 pF fixed and 14.4 pF for the 2 MHz range
+XC4S ds VSS cap_cmim w=32.7u l=32.7u
+XC4R dr VSS cap_cmim w=32.7u l=32.7u
+XC4SL ds ps cap_cmim w=98u l=98u
+XC4RL dr pr cap_cmim w=98u l=98u
+
+* String-top filters, 0.27 pF fixed and 2.43 pF for the 2 MHz range
+XCFS ins VSS cap_cmim w=13.4u l=13.4u
+XCFR topr VSS cap_cmim w=13.4u l=13.4u
+XCFSL ins pfs cap_cmim w=40.2u l=40.2u
+XCFRL topr pfr cap_cmim w=40.2u l=40.2u
+
+* Compare and drive FLAG
+XCMP ins inr hold FLAG ib_cmp VDD VSS hiprim_comparator
+.ends hiprim
