@@ -5,6 +5,10 @@
 .param range_v=0
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 .options klu
+
+* Start the operating point from the settled state, hold over and FLAG low
+* The hold timer and the comparator's latch are bistable at full supply.
+.nodeset v(xdut.xhold.timer)={vdd*op_on} v(xdut.xcmp.outb)={vdd*op_on} v(flag)=0
 .save v(vmon) v(xdut.v1)
 
 * Sweep the 2 MHz range

@@ -20,10 +20,10 @@ VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 
 .control
 set num_threads=1
-set band_lo = 0.4e6
-set band_hi = 10e6
+set nominal = 2e6
+set kick_s = 20e-6
 .endc
-.include benches/centre.ctl
+.include benches/ring_centre.ctl
 
 .control
 echo "centre_mhz = $centre_mhz"

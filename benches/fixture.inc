@@ -25,8 +25,3 @@ RRNG rsrc range 1k
 CFLAG flag 0 50f
 
 XDUT vdd 0 vmon ibias range flag hiprim
-
-* Start operating points from the settled state, hold over and FLAG low
-* The hold timer and the comparator's latch are bistable, and Newton can
-* stall between their states at full supply.
-.nodeset v(xdut.xhold.timer)={vdd*op_on} v(xdut.xcmp.outb)={vdd*op_on} v(flag)=0

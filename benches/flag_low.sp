@@ -7,13 +7,13 @@ VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 .options method=gear reltol=1e-4 klu
 .save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.topr) v(xdut.hold) v(xdut.v1)
 
-* Find the centre at this corner
+* Find the centre at this corner from the ring after a kick
 .control
 set num_threads=1
-set band_lo = 0.4e6
-set band_hi = 10e6
+set nominal = 2e6
+set kick_s = 20e-6
 .endc
-.include benches/centre.ctl
+.include benches/ring_centre.ctl
 
 * Set with 40 mV pp at the centre
 .control

@@ -1,16 +1,6 @@
 * HIPRIM amplitude ramp record for the threshold reading
 .control
 
-* Size the source for 48 mV pp at the pin at the end of the ramp
-unset source_mvpp
-alterparam op_on=1
-reset
-ac lin 1 $centre $centre
-let pin_gain = vm(vmon)
-let source_mvpp = 48/pin_gain
-set source_mvpp = $&source_mvpp
-destroy all
-
 * Ramp from 20 us, after the hold, keeping the record from 18 us
 alterparam op_on=0
 alterparam tone_hz = $centre

@@ -11,20 +11,18 @@ VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 .control
 set num_threads=1
 set kick_s = 20e-6
-set band_lo = 0.2e6
-set band_hi = 20e6
+set nominal = 2e6
 .endc
-.include benches/centre.ctl
+.include benches/ring_centre.ctl
 .include benches/ring.ctl
 
 * Kick the 20 MHz range at its centre
 .control
 echo "decay_low = $decay"
 alterparam range_v=1
-set band_lo = 2e6
-set band_hi = 200e6
+set nominal = 20e6
 .endc
-.include benches/centre.ctl
+.include benches/ring_centre.ctl
 .include benches/ring.ctl
 
 .control

@@ -10,24 +10,33 @@ VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 * Ramp the 2 MHz range from 0 to 48 mV pp over 120 us
 .control
 set num_threads=1
-set band_lo = 0.2e6
-set band_hi = 20e6
+set nominal = 2e6
+set kick_s = 20e-6
 set record = ramp_low.txt
 set meta = ramp_low.meta
 set ramp_len = 120e-6
 .endc
-.include benches/centre.ctl
+.include benches/ring_centre.ctl
+.control
+set pin_hz = $centre
+set pin_mvpp = 48
+.endc
+.include benches/pin_source.ctl
 .include benches/ramp.ctl
 
 * Ramp the 20 MHz range over 12 us
 .control
 alterparam range_v=1
-set band_lo = 2e6
-set band_hi = 200e6
+set nominal = 20e6
 set record = ramp_high.txt
 set meta = ramp_high.meta
 set ramp_len = 12e-6
 .endc
-.include benches/centre.ctl
+.include benches/ring_centre.ctl
+.control
+set pin_hz = $centre
+set pin_mvpp = 48
+.endc
+.include benches/pin_source.ctl
 .include benches/ramp.ctl
 .end

@@ -5,13 +5,11 @@
 unset result_us pin_mvpp source_mvpp stop step_max
 
 * Size the source for tone_mvpp at the pin
-alterparam op_on=1
-reset
-ac lin 1 $tone_hz $tone_hz
-let pin_gain = vm(vmon)
-let source_mvpp = $tone_mvpp/pin_gain
-set source_mvpp = $&source_mvpp
-destroy all
+set pin_hz = $tone_hz
+set pin_mvpp = $tone_mvpp
+.endc
+.include benches/pin_source.ctl
+.control
 
 * Run from the supply ramp to just past the window
 alterparam op_on=0

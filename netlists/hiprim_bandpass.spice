@@ -5,10 +5,11 @@
 XMD IB_BPF IB_BPF VSS VSS sg13_lv_nmos w=48u l=12u ng=8
 
 * input, damping and integrator OTAs
-XGIN IN VCM V1 IB_BPF VDD VSS hiprim_ota fingers=14 deg=1.64 pair_l=1u load_l=1u lead_c=220f ; heavy degeneration holds the gain hot, lead_c lifts it at 20 MHz
-XGQ VCM V1 V1 IB_BPF VDD VSS hiprim_ota fingers=1 deg=1.6
-XGM1 V1 VCM V2 IB_BPF VDD VSS hiprim_ota fingers=6
-XGM2 VCM V2 V1 IB_BPF VDD VSS hiprim_ota fingers=6
+XGIN IN VCM V1 IB_BPF GIN_SP GIN_SN VDD VSS hiprim_ota fingers=14 deg=1.64 pair_l=1u load_l=1u ; heavy degeneration holds the gain hot
+XCGIN GIN_SP GIN_SN cap_cmim w=12.11u l=12.11u ; 220 fF lead across the degeneration lifts the gain at 20 MHz
+XGQ VCM V1 V1 IB_BPF GQ_SP GQ_SN VDD VSS hiprim_ota fingers=1 deg=1.6
+XGM1 V1 VCM V2 IB_BPF GM1_SP GM1_SN VDD VSS hiprim_ota fingers=6
+XGM2 VCM V2 V1 IB_BPF GM2_SP GM2_SN VDD VSS hiprim_ota fingers=6
 
 * 20 MHz range capacitors
 * Put Rz in series with each fixed capacitor. Its lead cancels the integrators' phase lag at 20 MHz.

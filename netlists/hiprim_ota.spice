@@ -1,5 +1,5 @@
 * HIPRIM filter OTA
-.subckt hiprim_ota INP INN OUT NB VDD VSS fingers=4 deg=1 pair_l=0.75u load_l=0.5u lead_c=0
+.subckt hiprim_ota INP INN OUT NB SP SN VDD VSS fingers=4 deg=1 pair_l=0.75u load_l=0.5u
 .param scale={fingers/4}
 
 * input pair
@@ -16,11 +16,6 @@ XM6 SN NB VSS VSS sg13_lv_nmos w={6u*fingers} l=12u ng={fingers}
 
 * degeneration, 32 kohm times deg at four fingers
 XR1 SP SN VSS rppd w=1u l={123u*deg/scale} b=0
-
-* optional lead across the degeneration
-.if (lead_c > 0)
-XC1 SP SN cap_cmim w={sqrt(lead_c/1.5e-3)} l={sqrt(lead_c/1.5e-3)}
-.endif
 
 * wire loads
 XCW1 D VSS cparasitic c=3f

@@ -3,11 +3,13 @@
 .subckt hiprim_replica_tap INS SIGNAL_D REPLICA_TOP REPLICA_D INR SIGNAL_FILTER_PLATE REPLICA_FILTER_PLATE SLO VSS
 
 * lift the signal detector output
-XRSU INS UPPER_S VSS rhigh w=1u l=24.5u b=0
+XRSU INS UPPER_S VSS rhigh w=1u l=24.5u b=0 ; same as the replica's upper section
 XRSV UPPER_S MIDDLE_S VSS rppd w=1u l=139.15u b=0
 XRSL MIDDLE_S SIGNAL_D VSS rppd w=1u l=688.5u b=0
 
 * lift the replica and tap it dV_th below its top
+* Half of the tap section is rhigh, whose fall with temperature lowers dV_th
+* hot, where the gain ahead of the detectors is lowest.
 XRRU REPLICA_TOP UPPER_R VSS rhigh w=1u l=24.5u b=0
 XRRV UPPER_R INR VSS rppd w=1u l=139.15u b=0
 XRRL INR REPLICA_D VSS rppd w=1u l=688.5u b=0
