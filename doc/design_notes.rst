@@ -123,23 +123,23 @@ Operating points at full supply
    the operating point for the ac and noise analyses in some runs (gmin and
    source stepping both failed), which voided the run. Removing either block
    let it converge. A shunt of 10 Gohm on every node (``rshunt=1e10`` in the
-   configuration's spice options, 0.1 nA per volt) made the nominal corners
-   converge. The benches also use KLU for their operating points and
-   transients. The noise bench keeps the default solver, because KLU breaks
-   .noise.
+   configuration's spice options, 0.1 nA per volt), KLU in every bench but
+   the noise bench (KLU breaks .noise), and a nodeset of the settled state
+   (timer charged, FLAG low) in the ac bench make the nominal corners
+   converge.
 
 Operating points in mismatch samples
-   Even with the shunt, KLU, and without the nodeset, 4 to 7 of 30 mismatch
-   samples at slow_cold failed the full-supply operating point, with NaN in
-   every node, and which samples failed changed with the solver and the
-   shunt. A nodeset of the settled state made it worse and was removed. The
-   threshold bench no longer needs that operating point: it finds the centre
-   from the ring after a half-sine kick (the undamped frequency of the
-   period and decay), and sizes its source from the regulator network's
-   transfer, while the reading measures the amplitude at the pin. At tt the
-   ring gives 1.978 and 20.13 MHz against 2.008 and 20.43 MHz from the ac
-   bench. The ac, flag and noise benches still use operating points at the
-   nominal corners.
+   With the shunt and KLU, 4 to 7 of 30 mismatch samples at slow_cold still
+   failed the full-supply operating point, with NaN in every node. Which
+   samples failed changed with the solver and the shunt, and without the
+   nodeset the nominal slow_cold point failed too. The transient benches no
+   longer need that operating point. They find the centre from the ring after
+   a half-sine kick (the undamped frequency, from the ring's period and
+   decay), and size their source from the regulator network's transfer,
+   while the amplitude is measured at the pin. At tt the ring gives 1.978 and
+   20.13 MHz against 2.008 and 20.43 MHz from the ac bench, and at slow_cold
+   1.835 against 1.833 MHz. Only the ac bench, with the nodeset, and the
+   noise bench, without it, still take operating points at full supply.
 
 Zero-size capacitor under mismatch
    The OTA placed its lead capacitor under an ``.if`` on a parameter that was
@@ -149,10 +149,15 @@ Zero-size capacitor under mismatch
    OTA's source nodes, which the OTA brings out as ports.
 
 Threshold and set time at fast_hot
-   With all gain blocks at their fast_hot low, the threshold rose to about
-   30 mV pp and a 40 mV pp tone in the 20 MHz range set FLAG only after
-   1.26 us. Half of the tap section is now rhigh, so dV_th falls hot and rises
-   cold.
+   With all gain blocks at their fast_hot low, a 40 mV pp tone in the 20 MHz
+   range set FLAG only after 1.26 us (``benches/demo.sp`` moved to the 20 MHz
+   range, run with ``benches/blocks/run fast_hot``), against a limit of 1 us.
+   The comparator's input gap settles only about 20 mV past the trip there.
+   Half of the tap section is now rhigh, so dV_th falls hot and rises cold,
+   and flag_high at fast_hot sets in 0.58 us. The threshold at fast_hot is
+   still 30.8 and 32.1 mV pp, above the design budget of 13 to 25 mV pp, while
+   slow_cold moved from 16.3 to 18.2 mV pp in the 2 MHz range (threshold
+   bench). Raising the gain stages' gain hot is the fix still to be made.
 
 Bench step size above 20 MHz
    The 200 MHz rejection tone at a 25th of its period took 6.5 minutes at tt.
