@@ -1,9 +1,10 @@
 # HIPRIM supply ripple monitor
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 4
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: setup demo test pytest signoff clean
+.PHONY: setup demo test pytest layout rules signoff crossings steady-tones clean
 
 # Install the Python packages the model, the reading and the plots import
 setup:
@@ -14,14 +15,48 @@ demo: setup
 	benches/blocks/run $(CORNER) benches/demo.sp build/demo/$(CORNER)
 	$(PYTHON) scripts/plot_demo.py build/demo/$(CORNER)/demo.txt doc/demo_tt.png
 
-# Python tests, then the whole sign-off run
-test: setup pytest signoff
+# Python tests, the drawn cells and their rule checks, then every sign-off configuration
+test: setup pytest layout rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Drawn cells: Magic writes the GDS, then the resistor layers it leaves out are added
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := hiprim_detector_pair hiprim_replica_tap hiprim_comparator
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/add_resistor_layers.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	$(PYTHON) layout/add_resistor_layers.py $@
+
+# Latch-up and wide-metal spacing rules on each drawn cell
+rules: layout
+	@status=0; for cell in $(DRAWN); do \
+	  $(PYTHON) rules/latchup.py build/layout/$$cell.gds $$cell || status=1; \
+	  $(PYTHON) rules/wide_metal.py build/layout/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
+# Every configuration under signoff/, each timed, then each bench's CPU time
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 signoff:
-	signoff run signoff/hiprim.toml
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	$(PYTHON) scripts/bench_times.py || status=1; \
+	exit $$status
+
+# Crossings of the corners and IBIAS, outside CI: runs/crossings.csv
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# Steady tones 5 % around the tt threshold for 100 us: runs/steady_tones.csv
+steady-tones:
+	$(PYTHON) scripts/crossings.py --steady --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -2,14 +2,23 @@
 
 * Supplies ramp from 0 in ramp_s; op_on holds them up for operating points
 .param op_on=0 ramp_s=1u ib=10u
-.param tone_mvpp=0 tone_hz=2e6 tone_s=1 tone_ramp_s=1p
-.param kick_mv=0 kick_s=1 kick_w=1
+.param tone_mvpp=0 tone_hz=2e6 tone_lead=1 tone_ramp_s=1p tone_floor=0
+.param kick_mv=0 kick_lead=1 kick_w=1
 VDD vdd 0 PWL(0 {vdd*op_on} {ramp_s} {vdd})
 VREG reg 0 PWL(0 {vmon*op_on} {ramp_s} {vmon}) AC 1
 
+* Count microseconds since the power-up hold ended
+* HELD counts the time HOLD has been asserted and SINCE the time after it
+* fell, so every kick and tone starts a set time after the hold at any corner.
+BHELD 0 held I = {1e6*(1-op_on)} * ((v(xdut.hold) > 0.5*v(vdd)) ? 1 : 0)
+CHELD held 0 1
+BSINCE 0 since I = {1e6*(1-op_on)} * (((v(held) > 1) && (v(xdut.hold) < 0.5*v(vdd))) ? 1 : 0)
+CSINCE since 0 1
+
 * Tone and half-sine kick in series with the regulator, set at the source
-BTONE src reg V = {tone_mvpp*0.5e-3} * min(max((time-{tone_s})/{tone_ramp_s}, 0), 1) * sin(2*pi*{tone_hz}*(time-{tone_s}))
-+ + {kick_mv*1e-3} * sin(pi*min(max((time-{kick_s})/{kick_w}, 0), 1))
+* A ramped tone starts at tone_floor of its full amplitude and rises linearly.
+BTONE src reg V = {tone_mvpp*0.5e-3} * u(v(since)*1e-6-{tone_lead}) * ({tone_floor} + ({1-tone_floor})*min(max((v(since)*1e-6-{tone_lead})/{tone_ramp_s}, 0), 1)) * sin(2*pi*{tone_hz}*(v(since)*1e-6-{tone_lead}))
++ + {kick_mv*1e-3} * sin(pi*min(max((v(since)*1e-6-{kick_lead})/{kick_w}, 0), 1))
 
 * Regulator output impedance and pin capacitance
 RREG src regl 0.5
@@ -25,3 +34,4 @@ RRNG rsrc range 1k
 CFLAG flag 0 50f
 
 XDUT vdd 0 vmon ibias range flag hiprim
+

@@ -5,13 +5,13 @@
 .param range_v=1
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 .options method=gear reltol=1e-4 klu
-.save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.topr) v(xdut.hold) v(xdut.v1)
+.save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.topr) v(xdut.hold) v(xdut.v1) v(since) v(held)
 
 * Find the centre at this corner from the ring after a kick
 .control
 set num_threads=1
 set nominal = 20e6
-set kick_s = 20e-6
+set start_lead = 4e-6
 .endc
 .include benches/ring_centre.ctl
 
@@ -19,7 +19,6 @@ set kick_s = 20e-6
 .control
 echo "centre_mhz = $centre_mhz"
 set tone_hz = $centre
-set tone_s = 20e-6
 set tone_mvpp = 40
 set window = 1.1e-6
 set fail_value = 1000

@@ -5,13 +5,13 @@
 .param range_v=1
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 .options method=gear reltol=1e-4 klu
-.save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.topr) v(xdut.hold)
+.save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.topr) v(xdut.hold) v(since) v(held)
 
 * Stay low with 60 mV pp at a tenth of the nominal centre
 .control
 set num_threads=1
+set start_lead = 4e-6
 set tone_hz = 2e6
-set tone_s = 20e-6
 set tone_mvpp = 60
 set window = 2.1e-6
 set fail_value = 0

@@ -5,12 +5,12 @@
 .param range_v=0
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 .options method=gear reltol=1e-4 klu
-.save v(vmon) v(xdut.v1)
+.save v(vmon) v(xdut.v1) v(since) v(held)
 
 * Kick the 2 MHz range at its centre
 .control
 set num_threads=1
-set kick_s = 20e-6
+set start_lead = 4e-6
 set nominal = 2e6
 .endc
 .include benches/ring_centre.ctl

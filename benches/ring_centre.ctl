@@ -4,26 +4,31 @@
 * Clear the results of any earlier pass
 unset centre centre_mhz q_found
 
-* Kick for half a nominal period after the hold, with no operating point at full supply
+* Kick for half a nominal period a set time after the hold, with no operating point at full supply
 let period = 1/$nominal
 let kick_w = period/2
-let stop = $kick_s + 7*period
+let stop_us = ($start_lead + 7*period)*1e6
 let step_max = period/60
 set kick_w = $&kick_w
-set stop = $&stop
+set stop_us = $&stop_us
 set step_max = $&step_max
 alterparam op_on=0
 alterparam kick_mv = 20
-alterparam kick_s = $kick_s
+alterparam kick_lead = $start_lead
 alterparam kick_w = $kick_w
 reset
-tran $step_max $stop 0 $step_max
+stop when v(since) > $stop_us
+tran $step_max 60e-6 0 $step_max
+delete all
+.endc
+.include benches/start_time.ctl
+.control
 
 * Period from the crossings of the resting level, decay from the swing a period apart
-let rest_window = (time ge ($kick_s - 1e-6)) and (time le $kick_s)
+let rest_window = (time ge ($start_s - 1e-6)) and (time le $start_s)
 let rest = mean(v(xdut.v1)*rest_window)/mean(rest_window)
 let swing = v(xdut.v1) - rest
-let after = $kick_s + 1.5*period
+let after = $start_s + 1.5*period
 meas tran cross_first when swing=0 td=$&after cross=1
 meas tran cross_fifth when swing=0 td=$&after cross=5
 let ring_period = (cross_fifth - cross_first)/2

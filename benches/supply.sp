@@ -5,17 +5,23 @@
 .param range_v=0
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 .options method=gear reltol=1e-4 klu
-.save v(vdd) i(VDD) v(xdut.hold)
+.save v(vdd) i(VDD) v(xdut.hold) v(since) v(held)
 
-* Average the supply current after the hold, no tone
+* Average the supply current from 2 to 6 us after the hold, no tone
 .control
 set num_threads=1
-tran 20n 24e-6 0 20n
-let settled = time ge 20e-6
+set start_lead = 2e-6
+stop when v(since) > 6
+tran 20n 60e-6 0 20n
+delete all
+.endc
+.include benches/start_time.ctl
+.control
+let settled = (time ge $start_s) and (time le ($start_s + 4e-6))
 let idd = -mean(i(VDD)*settled)/mean(settled)
 let hold_left = vecmax(v(xdut.hold)*settled)
-if hold_left gt 0.5*vecmax(v(vdd))
-  echo "hold still asserted at 20 us"
+if (hold_left gt 0.5*vecmax(v(vdd))) or (mean(settled)*length(settled) lt 10)
+  echo "no settled window after the hold"
   let idd = 1
 end
 let idd_ua = idd*1e6

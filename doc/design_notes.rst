@@ -164,3 +164,89 @@ Bench step size above 20 MHz
    The tone benches cap the step at 2 ns and leave the rest to the error
    control, and the amplitude measured at the pin (61.4 mV pp for 60 asked)
    shows that the tone was kept.
+
+Threshold window and hold
+-------------------------
+
+The figures in this section up to "Threshold window" come from amplitude
+ramps of the threshold bench's kind (120 us in the 2 MHz range, 12 us in the
+20 MHz range) run on schematics at tt, -40, 27 and 125 C, slow_cold,
+fast_hot and the three crossings, with design variants held in uncommitted
+copies of the netlists. They steered the design and are not sign-off
+figures. The committed figures are those of ``signoff run`` and of
+``make crossings``.
+
+Slow poles of the deselected capacitors
+   In the 20 MHz range each 3.6 pF, 14.4 pF and 2.43 pF capacitor hung from
+   its node through a 2 Mohm bleed, which left doublets of several
+   microseconds, and the threshold reading depended on the ramp rate. Each
+   deselected plate is now tied to its own node through a switch driven by
+   SHI (a transmission gate at V1, V2 and the string tops, an NMOS at the
+   detector drains), and goes to VSS through the SLO switch in the 2 MHz
+   range. The bleeds are gone. The bleed resistors' own capacitance had been
+   loading the plates, so the 20 MHz centre rose from about 20.1 to 21.6 MHz
+   at tt. C1 and C2 grew by about 10 % to bring it back to 20.3 MHz (ac at
+   tt).
+
+Kicks and tones inside the hold
+   The benches started their kicks and tones at a fixed 20 us, which fell
+   inside the hold at the ff crossings. Each bench now counts the time since
+   HOLD fell with an integrator of its own (``since`` in the fixture), starts
+   its kick or tone 4 us after the fall, and stops the run at the end of its
+   window.
+
+Coarse steps before the tone
+   A run with a 200 ns step limit until the tone, and the limit of a 25th of
+   the tone period after it, was slower than one with the fine limit from
+   the start (84 s against 66 s for the 20 MHz flag bench at tt). The power-up
+   needs many Newton iterations at large steps, and a kick shorter than the
+   step was stepped over once. The benches keep the fine limit and save time
+   by stopping at the end of each window instead.
+
+Filter gain at 1.08 V
+   With VCM fixed at about 0.6 V, the filter's gain at 1.08 V and 125 C was
+   11 % below its gain at 1.32 V, because the OTAs' outputs, which rest near
+   VCM, came close to VDD less a PMOS VSG and their output conductance rose.
+   VCM as VDD less a fixed 0.45 V held the gain across supply, but its rppd
+   drop shrank at bcs and lowered the 2 MHz gain at fast_hot. A divider at
+   0.55 of VDD holds both. VCM at 0.5 V below VDD starved the tails at
+   slow_cold (20 MHz filter gain 2.48 instead of 3.9) and was not kept.
+
+Detector conversion over temperature
+   The 1/1.5 um detector device runs in moderate inversion at 1 uA. Its drain
+   fell by 81 mV at 27 C but only 62 mV at 125 C for the same 188 mV of gate
+   amplitude, and the gate amplitude at the trip grew by 22 % at ff, 1.08 V,
+   125 C. The larger gate swing then compressed the second gain stage, whose
+   output range at 1.08 V is about 0.55 V. A stack of two 1.5/0.25 um
+   devices keeps the high threshold voltage of a short channel, so it stays
+   weakly inverted at 1 uA with a drain of 230 mV at ff and 125 C. Its drain
+   falls by 104 mV at 27 C and 90 mV at 125 C for 190 mV of gate amplitude.
+   A wider weak-inversion device (10/1 um) left only 60 mV on the drain at ff
+   and 125 C, and a wider gain-stage mirror for more swing lowered the gain
+   and was taken back.
+
+Threshold window
+   The first cut read 15.5 to 37.7 mV pp over temperature and the crossings.
+   Three variants were simulated, each at all eight conditions in the 20 MHz
+   range. VCM following VDD alone gave 15.9 to 31.8 mV pp. A tap wholly of
+   rhigh in place of the half rhigh, half rppd tap gave 17.0 to 31.4 mV pp.
+   The stacked short detector gave 13.4 to 21.8 mV pp (20 MHz) and 14.1 to
+   23.8 mV pp (2 MHz), but the 2 MHz threshold ran 17 % above the 20 MHz one
+   at fast_hot. The kept design combines the stacked detector, a tap of 85 %
+   rhigh (59 kohm rhigh and 10 kohm rppd), a shorter rppd lift, no lead
+   capacitor on the input OTA, an NMOS in place of the rppd lead resistor Rz
+   (its resistance rises hot with the integrators' lag, so the 20 MHz gain
+   follows the 2 MHz gain), and VCM at 0.55 of VDD. It read 14.3 to
+   23.8 mV pp in the 2 MHz range and 14.7 to 23.5 mV pp in the 20 MHz range,
+   with the two ranges within 7.5 % of each other. The tap's rhigh brings its
+   process spread into the threshold, which the corners with bcs and wcs
+   passives include. With IBIAS from a bandgap over rppd the rhigh share
+   would not track the reference. An rppd-only tap, which would track it,
+   was not simulated. From the sensitivities above it would read about
+   33 mV pp at ff, 1.08 V, 125 C, because it gives the threshold no
+   temperature correction.
+
+Static offset on V2 (bounded)
+   With VCM at 0.55 of VDD, the mean of V2 at the trip lies within 35 mV of
+   VCM at the eight conditions (2 MHz ramps of the kept design), against
+   67 mV at fast_hot in the first cut.

@@ -152,3 +152,105 @@ Second review
        the last microsecond before the ramp), keeps every sample, and fails
        the run on an unsettled one.
      - the threshold reading's own tests, and the 30-sample threshold rows.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The threshold follows temperature and IBIAS: 15.5, 18.5 and 27.3 mV pp
+       at tt and -40, 27 and 125 C, and 37.7 mV pp at ff, 1.08 V, 125 C, close
+       to the 40 mV pp that must set FLAG.
+     - serious
+     - VCM now follows VDD, which holds the filter's gain at 1.08 V. The
+       window of 13 to 25 mV pp is not yet met hot (see the design notes).
+     - project rows threshold_window_low and threshold_window_high at every
+       corner, and ``runs/crossings.csv``. Listed in ``signoff/pending``
+       while unmet.
+   * - P2
+     - A deselected capacitor hung from its node through a 2 Mohm bleed, so
+       the 20 MHz reading depended on the ramp rate and a steady 16 mV pp
+       tone set FLAG after 24 us.
+     - serious
+     - Each deselected plate is tied to its own node by a switch in the
+       20 MHz range and to VSS in the 2 MHz range. The bleeds are gone.
+     - project rows threshold_rate_low and threshold_rate_high (bench
+       threshold_rate at tt), and ``make steady-tones``.
+   * - P3
+     - HOLD ended at 20.8 us at the ff crossings, after the benches' fixed
+       kick and tone start of 20 us.
+     - serious
+     - Every kick and tone starts 4 us after HOLD falls, counted by the
+       bench from HOLD itself.
+     - project row startup_hold (7 to 22 us) at every corner, and
+       ``runs/crossings.csv``.
+   * - P4
+     - The two ranges' thresholds split by 12.7 % at ss, 1.08 V, 125 C.
+     - serious
+     - As P1.
+     - threshold_range_split at every corner and ``runs/crossings.csv``.
+   * - P5
+     - With IBIAS open FLAG goes high once the hold ends.
+     - none
+     - None needed.
+     - the crossing run at tt with IBIAS at 0 (startup.quiet_us below the
+       run length).
+   * - P6
+     - A triangle is judged by its in-band fundamental, 0.81 times its
+       peak-to-peak.
+     - minor
+     - None in the circuit. The datasheet must state it.
+     - not covered yet: the datasheet is not written.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - An rhigh and cap_cmim timer spreads about three times over corners, so
+       a hold of 10 to 15 us cannot be held.
+     - serious
+     - A hold window of 7 to 22 us, and benches that start a set time after
+       HOLD falls.
+     - startup_hold at every corner and ``runs/crossings.csv``.
+   * - L2
+     - A tap corrected with rhigh brings in rhigh's process spread.
+     - serious
+     - Not closed. The tap keeps its first-cut mix of rhigh and rppd. An
+       all-rhigh tap was simulated and not kept (design notes).
+     - threshold_window_low and threshold_window_high, pending.
+   * - L3
+     - A fast bleed on the deselected capacitors would load the 20 MHz path
+       and cut Q below 1.5 at fast_hot.
+     - serious
+     - No bleed. The plates follow their nodes through switches.
+     - q_high at every corner, and threshold_rate_high.
+   * - L4
+     - The false-flag prediction mixed mismatch with noise and left out the
+       hysteresis.
+     - serious
+     - Comes with the Python model.
+     - not built yet: the model is pending.
+   * - L5
+     - Extracted cells and new rows push CI past 30 minutes.
+     - serious
+     - Runs stop as soon as the tone window ends after HOLD falls, and
+       ``.ci/run`` prints each configuration's time and each bench's CPU
+       time. Coarse steps before the tone were tried and not kept.
+     - CI's own wall time, printed by ``.ci/run``.

@@ -11,6 +11,7 @@ import numpy as np
 COLUMNS = ("time", "vmon", "flag", "gap")
 META_KEYS = ("tone_hz", "start_s", "end_s", "vdd")
 SETTLE_WINDOW_S = 1e-6
+LEAD_IN_S = 2e-6
 SETTLE_LIMIT_V = 1e-3
 
 
@@ -112,9 +113,15 @@ def count_edges(time, flag, low, high):
 def read_threshold(record_path, meta_path):
     meta = read_meta(meta_path)
     record = read_record(record_path)
-    time, vmon, flag, gap = (record[name] for name in COLUMNS)
     vdd, start, end = meta["vdd"], meta["start_s"], meta["end_s"]
-    if not time[0] <= start - SETTLE_WINDOW_S < start < end <= time[-1] * (1 + 1e-9):
+
+    # Keep the ramp and a short lead-in, leaving out the power-up
+    keep = record["time"] >= start - LEAD_IN_S
+    time, vmon, flag, gap = (record[name][keep] for name in COLUMNS)
+    if time.size < 100:
+        raise RecordError(f"{record_path}: only {time.size} rows from {start - LEAD_IN_S:.4g} s on")
+    # Allow for the six digits that ngspice echoes the times with
+    if not time[0] <= start - SETTLE_WINDOW_S < start < end <= time[-1] * (1 + 1e-5):
         raise RecordError(f"{record_path}: ramp {start:.4g} to {end:.4g} s is not inside the record")
 
     # Check the columns are what they claim
@@ -143,19 +150,24 @@ def read_threshold(record_path, meta_path):
     return Reading(amplitude * 1e3, edge, len(edges) - 1)
 
 
+def read_band(folder, stem, band):
+    """Read one record, or report why it gives no threshold and return None."""
+    path = os.path.join(folder, stem)
+    print(f"reading {path}.txt", flush=True)
+    try:
+        return read_threshold(path + ".txt", path + ".meta")
+    except RecordError as error:
+        print(f"error: {band} range: {error}", file=sys.stderr, flush=True)
+        print(f"error: {band} range: {error}", flush=True)
+        return None
+
+
 def main(folder=None):
     folder = folder or os.environ.get("SIGNOFF_DIR", ".")
     readings = {}
-    failed = False
     for band in ("low", "high"):
-        stem = os.path.join(folder, f"ramp_{band}")
-        print(f"reading {stem}.txt", flush=True)
-        try:
-            reading = read_threshold(stem + ".txt", stem + ".meta")
-        except RecordError as error:
-            print(f"error: {band} range: {error}", file=sys.stderr, flush=True)
-            print(f"error: {band} range: {error}", flush=True)
-            failed = True
+        reading = read_band(folder, f"ramp_{band}", band)
+        if reading is None:
             continue
         readings[band] = reading
         print(f"{band}_mvpp = {reading.threshold_mvpp:.4f}")
@@ -163,8 +175,28 @@ def main(folder=None):
     if len(readings) == 2:
         low, high = readings["low"].threshold_mvpp, readings["high"].threshold_mvpp
         print(f"range_split_pct = {200 * abs(low - high) / (low + high):.3f}")
+    return 0 if len(readings) == 2 else 1
+
+
+def main_rate(folder=None):
+    """Compare each range's reading with one from a ramp at half the rate."""
+    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
+    failed = False
+    for band in ("low", "high"):
+        full = read_band(folder, f"ramp_{band}", band)
+        half = read_band(folder, f"ramp_{band}_half", band)
+        if full is None or half is None:
+            failed = True
+            continue
+        shift = 100 * abs(half.threshold_mvpp - full.threshold_mvpp) / full.threshold_mvpp
+        print(f"{band}_mvpp = {full.threshold_mvpp:.4f}")
+        print(f"{band}_half_rate_mvpp = {half.threshold_mvpp:.4f}")
+        print(f"rate_shift_{band}_pct = {shift:.3f}")
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else None))
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["--rate"]:
+        sys.exit(main_rate(arguments[1] if len(arguments) > 1 else None))
+    sys.exit(main(arguments[0] if arguments else None))

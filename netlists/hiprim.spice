@@ -7,7 +7,7 @@ XHOLD shi hold holdb VDD VSS hiprim_hold
 
 * Couple the rail and select the band
 XCPL VMON in vcm hold holdb VDD VSS hiprim_coupler
-XBPF in v1 vcm slo ib_bpf VDD VSS hiprim_bandpass
+XBPF in v1 vcm slo shi ib_bpf VDD VSS hiprim_bandpass
 
 * Amplify
 XG1 v1 g1 q1 vbp ib_g1 hold holdb VDD VSS hiprim_gain_stage
@@ -15,7 +15,7 @@ XG2 g1 g2 q2 vbp ib_g2 hold holdb VDD VSS hiprim_gain_stage
 
 * Detect against the replica
 XDET g2 q2 ds dr ins topr ps pr ib_det shi slo hold holdb VDD VSS hiprim_detector_pair
-XTAP ins ds topr dr inr pfs pfr slo VSS hiprim_replica_tap
+XTAP ins ds topr dr inr pfs pfr slo shi VDD VSS hiprim_replica_tap
 
 * Hold capacitors C4, 1.6 pF fixed and 14.4 pF for the 2 MHz range
 XC4S ds VSS cap_cmim w=32.7u l=32.7u

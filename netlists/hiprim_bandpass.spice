@@ -1,22 +1,23 @@
 * HIPRIM band-pass filter
-.subckt hiprim_bandpass IN V1 VCM SLO IB_BPF VDD VSS
+.subckt hiprim_bandpass IN V1 VCM SLO SHI IB_BPF VDD VSS
 
 * tail reference, 10 uA
 XMD IB_BPF IB_BPF VSS VSS sg13_lv_nmos w=48u l=12u ng=8
 
 * input, damping and integrator OTAs
 XGIN IN VCM V1 IB_BPF GIN_SP GIN_SN VDD VSS hiprim_ota fingers=14 deg=1.64 pair_l=1u load_l=1u ; heavy degeneration holds the gain hot
-XCGIN GIN_SP GIN_SN cap_cmim w=12.11u l=12.11u ; 220 fF lead across the degeneration lifts the gain at 20 MHz
 XGQ VCM V1 V1 IB_BPF GQ_SP GQ_SN VDD VSS hiprim_ota fingers=1 deg=1.6
 XGM1 V1 VCM V2 IB_BPF GM1_SP GM1_SN VDD VSS hiprim_ota fingers=6
 XGM2 VCM V2 V1 IB_BPF GM2_SP GM2_SN VDD VSS hiprim_ota fingers=6
 
 * 20 MHz range capacitors
-* Put Rz in series with each fixed capacitor. Its lead cancels the integrators' phase lag at 20 MHz.
-XC1 V1 Z1 cap_cmim w=12.33u l=12.33u
-XC2 V2 Z2 cap_cmim w=13.5u l=13.5u
-XRZ1 Z1 VSS VSS rppd w=2u l=4.2u b=0
-XRZ2 Z2 VSS VSS rppd w=2u l=4.2u b=0
+* Put Rz, an NMOS held on, in series with each fixed capacitor. Its lead
+* cancels the integrators' phase lag at 20 MHz, and its resistance rises hot
+* with that lag, so the 20 MHz gain follows the 2 MHz gain over temperature.
+XC1 V1 Z1 cap_cmim w=12.95u l=12.95u
+XC2 V2 Z2 cap_cmim w=14.2u l=14.2u
+XRZ1 Z1 VDD VSS VSS sg13_lv_nmos w=1u l=0.13u
+XRZ2 Z2 VDD VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * 2 MHz range capacitors and bottom-plate switches
 XC1S V1 P1 cap_cmim w=48.9u l=48.9u
@@ -24,9 +25,14 @@ XC2S V2 P2 cap_cmim w=48.9u l=48.9u
 XS1 P1 SLO VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
 XS2 P2 SLO VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
 
-* bleed the open plates to VSS
-XRB1 P1 VSS VSS rhigh w=0.5u l=680u b=0
-XRB2 P2 VSS VSS rhigh w=0.5u l=680u b=0
+* tie the deselected plates to their own nodes
+* A plate left on a bleed forms a slow doublet with its node. Tied to its
+* node, the idle capacitor carries no charge and only its plate parasitic
+* loads the node at 20 MHz.
+XT1N P1 SHI V1 VSS sg13_lv_nmos w=1u l=0.13u
+XT1P P1 SLO V1 VDD sg13_lv_pmos w=2u l=0.13u
+XT2N P2 SHI V2 VSS sg13_lv_nmos w=1u l=0.13u
+XT2P P2 SLO V2 VDD sg13_lv_pmos w=2u l=0.13u
 
 * wire loads
 XCW1 V1 VSS cparasitic c=15f

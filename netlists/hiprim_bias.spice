@@ -15,9 +15,12 @@ XN1 IB_G1 NS VSS VSS sg13_lv_nmos w=10u l=6u ng=5
 XN2 IB_G2 NS VSS VSS sg13_lv_nmos w=10u l=6u ng=5
 XN3 IB_DET NS VSS VSS sg13_lv_nmos w=2u l=6u ; one finger of the diode's five
 
-* VCM, 5 uA into 120 kohm
-XP4 VCM IBIAS VDD VDD sg13_lv_pmos w=4u l=2u
-XRCM VCM VSS VSS rppd w=1u l=462u b=0
+* VCM, 0.55 of VDD
+* A divider follows the supply part of the way. The OTAs' outputs rest near
+* VCM, so their drop to VDD and the filter's gain hold from 1.08 V to 1.32 V,
+* while the tails keep their headroom at 1.08 V, -40 C.
+XRCMT VDD VCM VSS rppd w=1u l=467.3u b=0 ; 121.5 kohm
+XRCMB VCM VSS VSS rppd w=1u l=571.2u b=0 ; 148.5 kohm
 XCCM VCM VSS cap_cmim w=32u l=32u
 
 * VBP, one PMOS VSG and 0.25 V below VDD

@@ -36,14 +36,4 @@ XMI1N GATEB GATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMI2P FLAG GATEB VDD VDD sg13_lv_pmos w=3u l=0.13u
 XMI2N FLAG GATEB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
-* Estimate wire loads
-XCW1 TAIL VSS cparasitic c=3f
-XCW2 OUTA VSS cparasitic c=3f
-XCW3 OUTB VSS cparasitic c=3f
-XCW4 MIR VSS cparasitic c=2f
-XCW5 OUT2 VSS cparasitic c=3f
-XCW6 GATE VSS cparasitic c=2f
-XCW7 GATEB VSS cparasitic c=2f
-XCW8 FLAG VSS cparasitic c=5f
-XCW9 IB_CMP VSS cparasitic c=5f
 .ends hiprim_comparator

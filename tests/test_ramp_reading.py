@@ -21,10 +21,12 @@ def amplitude_mvpp(time):
     return np.clip((time - START_S) * RATE_MVPP_PER_S, 0.0, None)
 
 
-def write_record(folder, band, trip_mvpp, columns=("time", "vmon", "flag", "gap"), chatter=False):
+def write_record(folder, band, trip_mvpp, columns=("time", "vmon", "flag", "gap"), chatter=False, power_up=False):
     """Write a ramp record whose FLAG rises when the amplitude passes trip_mvpp."""
     time = np.arange(0.0, END_S + 1e-6, 1.0 / TONE_HZ / 60)
     vmon = VDD + 0.5e-3 * amplitude_mvpp(time) * np.sin(2 * math.pi * TONE_HZ * (time - START_S))
+    if power_up:
+        vmon = vmon * np.clip(time / 1e-6, 0.0, 1.0)
     trip_s = START_S + trip_mvpp / RATE_MVPP_PER_S
     flag = VDD * np.clip((time - trip_s) / 2e-9, 0.0, 1.0)
     if chatter:
@@ -111,3 +113,34 @@ def test_main_prints_both_ranges_and_their_split(tmp_path, capsys):
     printed = capsys.readouterr().out
     split = float(printed.split("range_split_pct = ")[1].split()[0])
     assert split == pytest.approx(200 * 2 / 38, rel=0.03)
+
+
+@pytest.mark.parametrize("full_mvpp, half_mvpp", [(18.0, 18.9), (18.9, 18.0)])
+def test_rate_shift_is_taken_against_the_full_rate_reading(tmp_path, capsys, full_mvpp, half_mvpp):
+    for band in ("low", "high"):
+        write_record(tmp_path, band, full_mvpp)
+        write_record(tmp_path, f"{band}_half", half_mvpp)
+    assert ramp_reading.main_rate(str(tmp_path)) == 0
+    printed = capsys.readouterr().out
+    shift = float(printed.split("rate_shift_low_pct = ")[1].split()[0])
+    assert shift == pytest.approx(100 * abs(half_mvpp - full_mvpp) / full_mvpp, rel=0.1)
+    assert "rate_shift_high_pct = " in printed
+
+
+def test_rate_without_the_half_rate_record_prints_no_shift(tmp_path, capsys):
+    for band in ("low", "high"):
+        write_record(tmp_path, band, 18.0)
+    assert ramp_reading.main_rate(str(tmp_path)) == 1
+    assert "rate_shift" not in capsys.readouterr().out
+
+
+def test_power_up_before_the_lead_in_is_left_out(tmp_path):
+    record, meta = write_record(tmp_path, "low", 18.0, power_up=True)
+    assert read_threshold(record, meta).threshold_mvpp == pytest.approx(18.0, rel=0.02)
+
+
+def test_power_up_inside_the_lead_in_fails(tmp_path):
+    record, meta = write_record(tmp_path, "low", 18.0, power_up=True)
+    meta.write_text(meta.read_text().replace(f"start_s {START_S}", "start_s 1.5e-06"))
+    with pytest.raises(RecordError):
+        read_threshold(record, meta)

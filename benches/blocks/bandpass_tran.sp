@@ -33,7 +33,7 @@ VLDET ib_det 0 {vdd-0.6}
 * blocks under test
 XBIAS ibias range vcm vbp shi slo ib_bpf ib_g1 ib_g2 ib_det ib_cmp vddb 0 hiprim_bias
 XCPL vmon in vcm hold holdb vddf 0 hiprim_coupler
-XBPF in v1 vcm slo ib_bpf_f vddf 0 hiprim_bandpass
+XBPF in v1 vcm slo shi ib_bpf_f vddf 0 hiprim_bandpass
 
 * first gain stage input as the load on V1
 XCG v1 g1in cap_cmim w=25.8u l=25.8u

@@ -35,7 +35,7 @@ VSENSE v1 in1 0
 XG1 in1 out1 quiet1 vbp ib_g1 hold holdb vdd_g1 0 hiprim_gain_stage
 XG2 out1 out2 quiet2 vbp ib_g2 hold holdb vdd_g2 0 hiprim_gain_stage
 XDET out2 quiet2 d_s d_r ins top_r hold_plate_s hold_plate_r ib_det shi slo hold holdb vdd_det 0 hiprim_detector_pair
-XTAP ins d_s top_r d_r inr filter_plate_s filter_plate_r slo 0 hiprim_replica_tap
+XTAP ins d_s top_r d_r inr filter_plate_s filter_plate_r slo shi vdd_det 0 hiprim_replica_tap
 
 * top-level capacitors
 XC4FS d_s 0 cap_cmim w=32.66u l=32.66u
