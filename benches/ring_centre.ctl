@@ -8,7 +8,7 @@ unset centre centre_mhz q_found
 let period = 1/$nominal
 let kick_w = period/2
 let stop_us = ($start_lead + 7*period)*1e6
-let step_max = period/60
+let step_max = period/30
 set kick_w = $&kick_w
 set stop_us = $&stop_us
 set step_max = $&step_max

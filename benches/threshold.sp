@@ -25,13 +25,13 @@ set ramp_floor = 0.357
 .include benches/pin_source.ctl
 .include benches/ramp.ctl
 
-* Ramp the 20 MHz range over 15 us
+* Ramp the 20 MHz range over 20 us
 .control
 alterparam range_v=1
 set nominal = 20e6
 set record = ramp_high.txt
 set meta = ramp_high.meta
-set ramp_len = 15e-6
+set ramp_len = 20e-6
 .endc
 .include benches/ring_centre.ctl
 .control

@@ -31,7 +31,7 @@ set ramp_len = 180e-6
 .endc
 .include benches/ramp.ctl
 
-* Ramp the 20 MHz range over 15 us and over 30 us
+* Ramp the 20 MHz range over 20 us and over 40 us
 .control
 alterparam range_v=1
 set nominal = 20e6
@@ -43,14 +43,14 @@ set pin_mvpp = 28
 set ramp_floor = 0.357
 set record = ramp_high.txt
 set meta = ramp_high.meta
-set ramp_len = 15e-6
+set ramp_len = 20e-6
 .endc
 .include benches/pin_source.ctl
 .include benches/ramp.ctl
 .control
 set record = ramp_high_half.txt
 set meta = ramp_high_half.meta
-set ramp_len = 30e-6
+set ramp_len = 40e-6
 .endc
 .include benches/ramp.ctl
 .end

@@ -236,9 +236,23 @@ Threshold window
    rhigh (59 kohm rhigh and 10 kohm rppd), a shorter rppd lift, no lead
    capacitor on the input OTA, an NMOS in place of the rppd lead resistor Rz
    (its resistance rises hot with the integrators' lag, so the 20 MHz gain
-   follows the 2 MHz gain), and VCM at 0.55 of VDD. It read 14.3 to
-   23.8 mV pp in the 2 MHz range and 14.7 to 23.5 mV pp in the 20 MHz range,
-   with the two ranges within 7.5 % of each other. The tap's rhigh brings its
+   follows the 2 MHz gain more closely), and VCM at 0.55 of VDD. It read 14.3
+   to 23.8 mV pp in the 2 MHz range and 14.7 to 23.5 mV pp in the 20 MHz
+   range, with the two ranges within 7.5 % of each other.
+
+Two ranges at the slower ramp
+   The threshold bench's first ramps (0 to 48 mV pp over 120 us and 12 us)
+   moved by 2.2 % and 4.4 % when their rate was halved, so they now run from
+   10 to 28 mV pp over 90 us and 20 us. The slower 20 MHz ramp read lower,
+   and the two ranges split by 10.6 % at fast_hot (threshold bench,
+   ``signoff sim signoff/hiprim.toml threshold --corner fast_hot --samples 0``,
+   drawn cells extracted). The 2 MHz gain falls more from slow_cold to
+   fast_hot than the 20 MHz gain, because the rhigh gate resistor's
+   high-pass corner rises at bcs and 125 C. A 100 fF capacitor on the first
+   gain stage's output trims the 20 MHz gain, and the split is 8.2 % at both
+   slow_cold and fast_hot (same bench). A larger gate resistor would remove
+   the cause, but it would lower the detector loop's damping at slow_cold,
+   which a hand estimate already puts near 0.43. The tap's rhigh brings its
    process spread into the threshold, which the corners with bcs and wcs
    passives include. With IBIAS from a bandgap over rppd the rhigh share
    would not track the reference. An rppd-only tap, which would track it,

@@ -4,8 +4,9 @@ HIPRIM design review
 The plan was reviewed before any design work, and a second review of the plan
 followed. Each row below gives the failing case that was found, its severity,
 the fix that is built, and the bench or run that would fail if the fault came
-back. Bench names are those of ``signoff/hiprim.toml``. Where the run that
-covers a case is not built yet, the row says so, and the case stands in
+back. Bench names are those of ``signoff/hiprim.toml``, and crossing rows
+those of ``signoff/hiprim_crossings.toml``. Where the run that covers a case
+is not built yet, the row says so, and the case stands in
 ``signoff/pending``.
 
 First review
@@ -27,7 +28,8 @@ First review
      - Two levels from ``hiprim_bias``: VCM for the filter's NMOS pairs and VBP
        for the gain stages' PMOS pairs.
      - flag_low and flag_high at slow_cold (rows flag_set_low to
-       flag_quiet_high); the crossing run at ss, 1.08 V, 125 C is not built yet.
+       flag_quiet_high), and the crossing run at ss, 1.08 V, 125 C in
+       ``runs/crossings.csv``.
    * - R2
      - A 1 kohm range switch and the OTA output conductances add 12 uS of
        damping in the low range, so Q falls to 1.56 and the two ranges'
@@ -69,8 +71,8 @@ First review
      - A long detector device with at least 4 UT left at the trip point, a
        shorter lift, and a threshold window split into detector, gain stages
        and centre gain.
-     - flag_low and flag_high at fast_hot; the threshold at the crossings is
-       not built yet.
+     - flag_low and flag_high at fast_hot, the threshold window rows at every
+       corner, and the threshold at the crossings in ``runs/crossings.csv``.
    * - R7
      - The hold ripple at the comparator was larger than the hysteresis, so
        FLAG toggled at the tone frequency just above the threshold.
@@ -108,7 +110,8 @@ First review
      - IBIAS is 10 uA plus or minus 10 %, the hold runs without IBIAS, and a
        weak pull in the comparator sends FLAG high once the hold ends when the
        bias is lost.
-     - crossing runs at 0.9, 1.1 and 0 times IBIAS, not built yet.
+     - the crossing runs at 0.9, 1.1 and 0 times IBIAS in
+       ``runs/crossings.csv``.
 
 Second review
 -------------
@@ -136,8 +139,8 @@ Second review
      - serious
      - flag_low and flag_high must run with the extracted detector pair,
        replica tap and comparator in the top.
-     - not built yet: the layout is the next step, and row 1 stays in
-       ``signoff/pending`` until then.
+     - flag_low and flag_high run with the three drawn cells extracted (their
+       ``layout`` keys in ``signoff/hiprim.toml``).
    * - S3
      - String-top capacitors of 1 pF cut the hold ripple only 2.4 times at the
        lowest allowed centre, leaving more than half the hysteresis.
@@ -170,11 +173,12 @@ Review of the first cut
        at tt and -40, 27 and 125 C, and 37.7 mV pp at ff, 1.08 V, 125 C, close
        to the 40 mV pp that must set FLAG.
      - serious
-     - VCM now follows VDD, which holds the filter's gain at 1.08 V. The
-       window of 13 to 25 mV pp is not yet met hot (see the design notes).
+     - A stacked short detector that stays weakly inverted, a tap of 85 %
+       rhigh, VCM at 0.55 of VDD, an NMOS lead resistor in the filter and a
+       20 MHz trim capacitor (design notes, "Threshold window").
      - project rows threshold_window_low and threshold_window_high at every
-       corner, and ``runs/crossings.csv``. Listed in ``signoff/pending``
-       while unmet.
+       corner, crossing_threshold_window_low and _high at the two hot
+       crossings at 1.08 V, and ``runs/crossings.csv``.
    * - P2
      - A deselected capacitor hung from its node through a 2 Mohm bleed, so
        the 20 MHz reading depended on the ramp rate and a steady 16 mV pp
@@ -232,9 +236,12 @@ Review of the revised plan
    * - L2
      - A tap corrected with rhigh brings in rhigh's process spread.
      - serious
-     - Not closed. The tap keeps its first-cut mix of rhigh and rppd. An
-       all-rhigh tap was simulated and not kept (design notes).
-     - threshold_window_low and threshold_window_high, pending.
+     - Not followed. The tap is 85 % rhigh, because an rppd tap leaves the
+       threshold without a temperature correction. The rhigh spread is
+       carried by the corners and crossings with bcs and wcs passives, which
+       hold the window (design notes, "Threshold window").
+     - threshold_window_low and threshold_window_high at every corner, and
+       the crossing rows.
    * - L3
      - A fast bleed on the deselected capacitors would load the 20 MHz path
        and cut Q below 1.5 at fast_hot.

@@ -13,6 +13,11 @@ XBPF in v1 vcm slo shi ib_bpf VDD VSS hiprim_bandpass
 XG1 v1 g1 q1 vbp ib_g1 hold holdb VDD VSS hiprim_gain_stage
 XG2 g1 g2 q2 vbp ib_g2 hold holdb VDD VSS hiprim_gain_stage
 
+* Trim the 20 MHz gain
+* 100 fF on the first stage's output lowers its gain at 20 MHz by about 4 %
+* and leaves 2 MHz alone, which centres the two ranges' thresholds.
+XCTRIM g1 VSS cap_cmim w=8.1u l=8.1u
+
 * Detect against the replica
 XDET g2 q2 ds dr ins topr ps pr ib_det shi slo hold holdb VDD VSS hiprim_detector_pair
 XTAP ins ds topr dr inr pfs pfr slo shi VDD VSS hiprim_replica_tap
