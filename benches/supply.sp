@@ -20,7 +20,9 @@ delete all
 let settled = (time ge $start_s) and (time le ($start_s + 4e-6))
 let idd = -mean(i(VDD)*settled)/mean(settled)
 let hold_left = vecmax(v(xdut.hold)*settled)
-if (hold_left gt 0.5*vecmax(v(vdd))) or (mean(settled)*length(settled) lt 10)
+let points = mean(settled)*length(settled)
+let unsettled = (hold_left gt 0.5*vecmax(v(vdd))) or (points lt 10)
+if unsettled
   echo "no settled window after the hold"
   let idd = 1
 end
