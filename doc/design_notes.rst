@@ -264,3 +264,23 @@ Static offset on V2 (bounded)
    With VCM at 0.55 of VDD, the mean of V2 at the trip lies within 35 mV of
    VCM at the eight conditions (2 MHz ramps of the kept design), against
    67 mV at fast_hot in the first cut.
+
+Operating point at slow_cold
+   With the drawn cells extracted, the ac and noise benches' full-supply
+   operating point failed at slow_cold with gmin and source stepping and the
+   transient operating point alike, with the hold's supply detector close to
+   its release level there. Nodesets of the settled hold did not help. A
+   reltol of 1e-2 for these two benches converges at every corner, and the
+   centre, Q and noise agree to five digits with the runs at 1e-4 at tt and
+   fast_hot (``signoff sim signoff/hiprim.toml ac --corner CORNER``). The
+   transient benches do not take this operating point.
+
+CI time
+   ``.ci/run`` on a clean clone of commit 84d4ab4 took 2460 s on 8 cores,
+   against an aim of 30 minutes. The main configuration took 2153 s, and its
+   threshold bench (three corners and 30 samples at slow_cold) took 10432 CPU
+   seconds of it, up to 374 s a run. Each of its four transient runs spends
+   its first 13 to 21 us powering up and waiting for the hold at the fine
+   step of the following tone, and the ramps had to slow down to read the
+   steady-state threshold. Shorter power-up at coarse steps was slower, as
+   noted above, so the time is still open.

@@ -260,4 +260,6 @@ Review of the revised plan
      - Runs stop as soon as the tone window ends after HOLD falls, and
        ``.ci/run`` prints each configuration's time and each bench's CPU
        time. Coarse steps before the tone were tried and not kept.
-     - CI's own wall time, printed by ``.ci/run``.
+     - CI's own wall time, printed by ``.ci/run``: 2460 s on 8 cores for
+       commit 84d4ab4, above the 30-minute aim. The threshold bench's 33 runs
+       took 10432 CPU seconds of it.

@@ -13,7 +13,50 @@ The rail reaches the filter through a 2 pF MIM coupler. The band-pass filter is 
 
 ## Results
 
-RESULTS_TABLE
+The macro's figures come from two kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell below gives the schematic figure first and the extracted-core figure second. The schematic figures are from `signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0`, with every block as a schematic. The drawn cells' schematics carry no estimated wire loads, and the other blocks' schematics do. The extracted-core figures are from `signoff run signoff/hiprim.toml` in CI (`.ci/run` on a clean clone of commit 84d4ab4), where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics. The sign-off command labels such mixed runs "schematic" in its tables. The bench names a deck under `benches/`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| 1, 2: set time, 40 mV pp at the 2 MHz centre | at most 5 us | 1.03 / 1.04 us | 1.17 / 1.17 us | 1.25 / 1.27 us | flag_low |
+| 1, 2: stays low, 8 mV pp at the 2 MHz centre | at least 10 us | 10.5 / 10.5 us (run length) | 10.5 / 10.5 us | 10.5 / 10.5 us | flag_low |
+| 1, 2: set time, 40 mV pp at the 20 MHz centre | at most 1 us | 0.174 / 0.184 us | 0.193 / 0.204 us | 0.214 / 0.228 us | flag_high |
+| 1, 2: stays low, 8 mV pp at the 20 MHz centre | at least 2 us | 2.1 / 2.1 us (run length) | 2.1 / 2.1 us | 2.1 / 2.1 us | flag_high |
+| 3: stays low, 60 mV pp at 200 kHz and 20 MHz, 2 MHz range | at least 20 and 10 us | 20.5 and 10.5 us in both | the same | the same | reject_low |
+| 3: stays low, 60 mV pp at 2 MHz and 200 MHz, 20 MHz range | at least 2 us | 2.1 and 2.1 us in both | the same | the same | reject_high |
+| 4: centre, 2 MHz range | 1.3 to 3.1 MHz | 1.993 / 1.993 MHz | 1.823 / 1.823 MHz | 2.101 / 2.101 MHz | ac |
+| 4: centre, 20 MHz range | 13 to 31 MHz | 20.34 / 20.34 MHz | 18.85 / 18.85 MHz | 21.11 / 21.11 MHz | ac |
+| filter Q, 2 MHz and 20 MHz ranges | at least 1.5 | 2.59, 2.61 in both | 2.67, 2.54 in both | 2.28, 2.45 in both | ac |
+| 5: threshold sigma, 30 samples, 2 MHz and 20 MHz ranges | at most 2 mV pp (stretch 1) | | not run / 0.69 and 0.73 mV pp | | threshold |
+| 6: supply current, IBIAS included | at most 500 uA | 301.3 / 301.2 uA | | | supply |
+| 7: model against transistors | at most 3 mV pp | not built | | | model |
+| stretch: input-referred noise, 2 MHz and 20 MHz ranges | at most 300 uV rms | 103 and 240 / 104 and 239 uV | 92 and 220 / 92 and 219 uV | 126 and 279 / 127 and 279 uV | noise |
+| ring-down ten periods after a kick, 2 MHz and 20 MHz | at most 0.1 | 0.0012 and 0.0009 / 0.0011 and 0.0009 | 0.0015 and 0.0007 in both | 0.0005 and 0.0013 in both | ring |
+| start-up with RANGE edges: FLAG stays low | at least 60 us | 61 / 61 us (run length) | 61 / 61 us | 61 / 61 us | startup |
+| start-up: ready | at most 50 us | 13.0 / 13.0 us | 16.9 / 16.9 us | 10.3 / 10.3 us | startup |
+
+The project's own rows hold at every corner in both kinds of run:
+
+| Project row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| threshold, 2 MHz range | 13 to 25 mV pp | 15.60 / 15.88 | 15.85 / 16.14 | 19.69 / 20.13 | threshold |
+| threshold, 20 MHz range | 13 to 25 mV pp | 15.46 / 15.93 | 17.02 / 17.54 | 17.93 / 18.46 | threshold |
+| split of the two ranges' thresholds | at most 10 % | 0.9 / 0.3 % | 7.1 / 8.3 % | 9.4 / 8.7 % | threshold |
+| FLAG edges after the first rise during the ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 | threshold |
+| reading moved by halving the ramp rate, 2 MHz and 20 MHz | at most 2 % | 1.28 and 1.40 / 1.11 and 1.47 % | | | threshold_rate |
+| hold after power-up | 7 to 22 us | 13.0 / 13.0 us | 16.9 / 16.9 us | 10.3 / 10.3 us | startup |
+| FLAG stays low on a 100 us supply ramp | at least 140 us | 140.5 us (run length) in both | the same | the same | startup_slow |
+
+The crossings that failed in the first cut are held by `signoff/hiprim_crossings.toml`, run in CI with the drawn core extracted: the hold ends after 8.0 us at ss, 1.08 V, 125 C (bcs), 20.9 us at ff, 1.08 V, 125 C and 20.9 us at ff, 1.32 V, -40 C (wcs). The 20 MHz flag sets in 0.354 and 0.197 us at the two ff crossings. The threshold reads 20.6 and 19.8 mV pp at ss, 1.08 V, 125 C and 23.9 and 23.7 mV pp at ff, 1.08 V, 125 C. Every crossing, with IBIAS at 0.9, 1.1 and 0 times as well, is in `runs/crossings.csv` (`make crossings`, schematic netlists).
+
+| Drawn cell | Size | DRC | LVS | Row on the cell, extracted (tt, slow_cold, fast_hot) |
+|---|---|---|---|---|
+| hiprim_detector_pair | 83.3 x 53.0 um | 0 | match | rest mismatch of the two drains at most 2 mV: below 1e-8 mV at all three |
+| hiprim_replica_tap | 23.9 x 183.1 um | 0 | match | tap offset over its resistors' drop, 0.95 to 1.05: 1.002, 1.002, 0.999 |
+| hiprim_comparator | 54.0 x 30.3 um | 0 | match | hysteresis 5 to 30 mV: 14.9, 11.5, 17.5 mV; offset within 5 mV: -0.10, -0.06, -0.16 mV |
+
+The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the three GDS files. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap from the signal string, is caught by LVS and by the tap-ratio row.
+
+Only model_threshold_error stays open, with the Python model, its planted fault and the datasheet (`signoff/pending`).
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the VMON pin, so a triangle of 24 mV pp reads like a sine of about 19 mV pp.
 
