@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 4
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: setup demo test pytest layout rules signoff crossings steady-tones clean
+.PHONY: setup demo test pytest layout rules signoff crossings steady-tones false-flags model-corners datasheet-plots clean
 
 # Install the Python packages the model, the reading and the plots import
 setup:
@@ -57,6 +57,24 @@ crossings:
 # Steady tones 5 % around the tt threshold for 100 us: runs/steady_tones.csv
 steady-tones:
 	$(PYTHON) scripts/crossings.py --steady --jobs $(JOBS)
+
+# Seeded transistor runs near the 20 MHz threshold beside the model's prediction: runs/false_flags*.{csv,txt}
+# The mismatch sigmas are the threshold sigma rows at slow_cold, extracted core.
+false-flags:
+	$(PYTHON) scripts/false_flags.py --jobs $(JOBS); status=$$?; \
+	$(PYTHON) scripts/false_flag_record.py --sigma-low-mvpp 0.690 --sigma-high-mvpp 0.733 || status=1; \
+	exit $$status
+
+# Model bench at the two extreme corners, outside CI: runs/model_corners.txt
+model-corners:
+	@status=0; { echo "# written by make model-corners (signoff sim signoff/hiprim.toml model --corner CORNER --out build/signoff/model_CORNER) on $$(date +%F), drawn core extracted"; \
+	for corner in slow_cold fast_hot; do \
+	  signoff sim signoff/hiprim.toml model --corner $$corner --out build/signoff/model_$$corner || status=1; \
+	done; } > runs/model_corners.txt 2>&1; cat runs/model_corners.txt; exit $$status
+
+# Datasheet plots from the folder that signoff run leaves
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/hiprim --crossings runs/crossings.csv --out doc/datasheet $(if $(LABEL),--label "$(LABEL)")
 
 clean:
 	rm -rf build

@@ -25,20 +25,29 @@ set band_hi = 20e6
 .endc
 .include benches/centre.ctl
 
-* Sweep the 20 MHz range
+* Report the 2 MHz range and record its response
 .control
 echo "centre_low_mhz = $centre_mhz"
 echo "q_low = $q_found"
 echo "gain_low = $gain_peak"
+set response_file = ac_low.txt
+.endc
+.include benches/response.ctl
+
+* Sweep the 20 MHz range
+.control
 alterparam range_v=1
 set band_lo = 2e6
 set band_hi = 200e6
 .endc
 .include benches/centre.ctl
 
+* Report the 20 MHz range and record its response
 .control
 echo "centre_high_mhz = $centre_mhz"
 echo "q_high = $q_found"
 echo "gain_high = $gain_peak"
+set response_file = ac_high.txt
 .endc
+.include benches/response.ctl
 .end

@@ -35,8 +35,24 @@ set fail_value = 0
 .endc
 .include benches/tone.ctl
 
+* Set with 20 mV pp at the centre
 .control
 echo "quiet_us = $result_us"
 echo "pin_quiet_mvpp = $pin_mvpp"
+set tone_mvpp = 20
+set window = 8e-6
+set fail_value = 1000
+.endc
+.include benches/tone.ctl
+
+* Set with 26 mV pp at the centre
+.control
+echo "set_20_us = $result_us"
+set tone_mvpp = 26
+.endc
+.include benches/tone.ctl
+
+.control
+echo "set_26_us = $result_us"
 .endc
 .end

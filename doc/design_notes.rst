@@ -284,3 +284,36 @@ CI time
    step of the following tone, and the ramps had to slow down to read the
    steady-state threshold. Shorter power-up at coarse steps was slower, as
    noted above, so the time is still open.
+
+   The ramp's step limit was tried at a 15th, a 45th and a 60th of the tone
+   period against the 30th that the benches use (``signoff sim
+   signoff/hiprim.toml threshold --corner tt --samples 0``, drawn core
+   extracted, each in a copy of the tree). Every other limit took longer,
+   5 min 23 s, 5 min 1 s and 5 min 36 s against 4 min 13 s, because the
+   error control, not the limit, sets most steps and a looser limit costs
+   rejected steps. The readings moved by up to 1 %, so the limit stays.
+
+Model
+-----
+
+Range loop in the model's chain deck
+   The first chain deck chose the range with a string comparison in an
+   ngspice ``if``, which is always false, so both sweeps ran the 20 MHz
+   range. The deck now loops over a number, as the other benches do.
+
+Gain stage fit
+   A plain Gauss-Newton fit of the gain stages' gain, high-pass corner and
+   output pole diverged from a poor start, and the response rises by 4 %
+   from 1 to 6 MHz, which a decade-wide window cannot follow with one pole.
+   The fit is now damped (Levenberg-Marquardt) and uses the octaves about the
+   centre.
+
+Detector conversion
+   The detector device is fitted to the EKV law from a sweep of its drain
+   current with the gate tied to the drain through R3 (1.2 % rms error from
+   0.08 to 100 uA at tt). The diode sweep alone cannot tell how much of the
+   tone at the detector input reaches the gate, so the share is fitted from
+   a conversion sweep in amplitude steps at the centre. With that share
+   (0.80 in the 2 MHz range and 0.88 in the 20 MHz range at tt), the
+   mean-current equation matches the measured drain shift within 1 mV from
+   50 to 300 mV peak.
