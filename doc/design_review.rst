@@ -211,8 +211,8 @@ Review of the first cut
      - A triangle is judged by its in-band fundamental, 0.81 times its
        peak-to-peak.
      - minor
-     - None in the circuit. The datasheet must state it.
-     - not covered yet: the datasheet is not written.
+     - None in the circuit. The datasheet and the README state it.
+     - the datasheet, section "Using the macro".
 
 Review of the revised plan
 --------------------------
@@ -252,8 +252,15 @@ Review of the revised plan
      - The false-flag prediction mixed mismatch with noise and left out the
        hysteresis.
      - serious
-     - Comes with the Python model.
-     - not built yet: the model is pending.
+     - The model gives one part's probability that FLAG sets within a
+       record, from the envelope noise and its rms bandwidth, the gap to the
+       part's set level and the first upcrossing, which the hysteresis makes
+       final. Mismatch is reported apart, as the share of parts whose set
+       level lies below the tone.
+     - ``tests/test_model.py`` (a synthetic envelope with a known gap, noise
+       and hysteresis, counted against the prediction) and ``make
+       false-flags`` (seeded transistor runs in the 20 MHz range at tt,
+       recorded in ``runs/`` beside the prediction).
    * - L5
      - Extracted cells and new rows push CI past 30 minutes.
      - serious

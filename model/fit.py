@@ -158,7 +158,7 @@ def fit_divider(device, bias_a, amplitude, shift):
 
 
 def fit_envelope_tau(time, drain, step_s, tone_hz, step_index):
-    """Time constant of the drain's period mean after an amplitude step."""
+    """Time constant of a detector node's period mean after an amplitude step."""
     period = 1.0 / tone_hz
     start = step_index * step_s
     grid = np.arange(start, start + step_s - period, period / 20)
@@ -203,7 +203,8 @@ def fit_band(folder, band, temp_c, step_s, steps):
     shifts = step_means(time, drain, step_s, tone_hz, steps)
     shifts = shifts[0] - shifts
     divider = fit_divider(device, bias_a, amplitudes, shifts)
-    tau_s = fit_envelope_tau(time, drain, step_s, tone_hz, 5)
+    # Take the envelope pole at the signal string top, which the comparator sees
+    tau_s = fit_envelope_tau(time, conversion[:, 4], step_s, tone_hz, 5)
     detector = Detector(device, bias_a, divider, tau_s)
 
     comparator_log = os.path.join(folder, f"comparator_{band}.log")

@@ -154,7 +154,7 @@ class Band:
 
         The in-phase part of the band-pass noise moves the amplitude. Its
         baseband spectrum folds both sidebands about the centre, shaped by the
-        chain and by the detector's envelope pole.
+        chain and by the envelope pole of the detector and its string-top filter.
         """
         f0 = self.filter.f0_hz
         offset = np.geomspace(f0 * 1e-5, f0 * 0.95, 4000)

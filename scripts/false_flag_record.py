@@ -60,6 +60,13 @@ def pin_gain(f_hz):
     return np.abs(1.0 / (1.0 - omega**2 * 1e-9 * 100e-12 + 1j * omega * 0.5 * 100e-12))
 
 
+def agreement(counted, expected, runs):
+    """Whether a count agrees with its expectation within two binomial sigma."""
+    mean = expected / runs
+    spread = math.sqrt(max(runs * mean * (1 - mean), 1e-12))
+    return "agrees" if abs(counted - expected) <= 2 * spread + 0.5 else "disagrees"
+
+
 def read_runs(path):
     if not os.path.isfile(path):
         raise ParameterError(f"{path}: no such file; run scripts/false_flags.py first")
@@ -97,28 +104,33 @@ def main():
         density = float(row["density_nv"]) * 1e-9 * pin_gain(high.noise_frequency_hz)
         injected = replace(high, noise_density=density)
         sigma_v, f_rms = injected.envelope_noise()
-        probability = false_flag.set_probability(float(row["tone_mvpp"]), float(row["reading_mvpp"]),
-                                                 sigma_v * 1e3, f_rms, float(row["record_us"]) * 1e-6)
-        group = groups.setdefault(row["gap_mvpp"], {"runs": 0, "set": 0, "expected": 0.0, "record_us": row["record_us"],
-                                                    "sigma_uv": sigma_v * 1e6, "f_rms_khz": f_rms * 1e-3})
+        record_s = float(row["record_us"]) * 1e-6
+        tone = float(row["tone_mvpp"])
+        probability = false_flag.set_probability(tone, float(row["reading_mvpp"]), sigma_v * 1e3, f_rms, record_s)
+        steady = false_flag.set_probability(tone, high.threshold_mvpp(), sigma_v * 1e3, f_rms, record_s)
+        group = groups.setdefault(row["gap_mvpp"], {"runs": 0, "set": 0, "expected": 0.0, "steady": 0.0,
+                                                    "record_us": row["record_us"], "sigma_uv": sigma_v * 1e6,
+                                                    "f_rms_khz": f_rms * 1e-3})
         group["runs"] += 1
         group["set"] += int(row["set"])
         group["expected"] += probability
+        group["steady"] += steady
 
     # Write the counts beside the prediction, agreeing or not
     command = " ".join(["python3", "scripts/false_flag_record.py"] + sys.argv[1:])
     with open(options.output, "w") as handle:
         handle.write(f"# written by make false-flags ({command}) on {datetime.date.today()}, tt, schematic netlists\n")
         handle.write("# prediction: model fitted at tt in build/false_flags/model, with the noise that the runs inject\n")
-        handle.write("gap_mvpp,runs,set_counted,set_predicted,envelope_noise_uvrms,envelope_bandwidth_khz,record_us,verdict\n")
+        handle.write(f"# set_predicted takes the part's set level as the ramp reading of the same run; "
+                     f"set_predicted_at_model_level as the model's steady threshold, {high.threshold_mvpp():.3f} mV pp\n")
+        handle.write("gap_mvpp,runs,set_counted,set_predicted,set_predicted_at_model_level,envelope_noise_uvrms,"
+                     "envelope_bandwidth_khz,record_us,verdict_at_reading,verdict_at_model_level\n")
         for gap, group in sorted(groups.items(), key=lambda item: float(item[0])):
-            mean = group["expected"] / group["runs"]
-            spread = math.sqrt(max(group["runs"] * mean * (1 - mean), 1e-12))
-            agree = abs(group["set"] - group["expected"]) <= 2 * spread + 0.5
-            verdict = "agree within two binomial sigma" if agree else "disagree by more than two binomial sigma"
-            print(f"gap {gap} mV pp: {group['set']} of {group['runs']} set, {group['expected']:.2f} predicted, {verdict}")
-            handle.write(f"{gap},{group['runs']},{group['set']},{group['expected']:.3f},{group['sigma_uv']:.2f},"
-                         f"{group['f_rms_khz']:.1f},{group['record_us']},{verdict}\n")
+            verdicts = [agreement(group["set"], group[key], group["runs"]) for key in ("expected", "steady")]
+            print(f"gap {gap} mV pp: {group['set']} of {group['runs']} set, {group['expected']:.2f} predicted "
+                  f"from the ramp reading ({verdicts[0]}), {group['steady']:.2f} from the model's level ({verdicts[1]})")
+            handle.write(f"{gap},{group['runs']},{group['set']},{group['expected']:.3f},{group['steady']:.3f},"
+                         f"{group['sigma_uv']:.2f},{group['f_rms_khz']:.1f},{group['record_us']},{verdicts[0]},{verdicts[1]}\n")
         if failed:
             handle.write(f"# {failed} runs failed and are not counted; see runs/false_flags_runs.csv\n")
 

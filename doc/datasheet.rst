@@ -1,0 +1,558 @@
+HIPRIM supply ripple monitor
+============================
+
+HIPRIM watches a 1.2 V rail and asserts FLAG while the ripple in a selected
+band is above its threshold, about 16 mV pp at the VMON pin at 27 C. The
+RANGE pin selects a band centred at 2 MHz or at 20 MHz. The threshold is made
+inside the macro and needs no trim: a replica detector that sees no signal
+tracks process, supply and temperature, and a tap on its resistor string sets
+the trip level. The macro is built on IHP SG13G2 with the kit's low-voltage
+MOS devices, rhigh, rppd and cap_cmim.
+
+The rail is AC-coupled through a 2 pF MIM capacitor into a gm-C band-pass
+filter with a Q of about 2.5. Two gain stages follow, then the signal
+detector, whose drain falls as the tone grows. The comparator, with a
+hysteresis of about 2 mV pp referred to the pin, compares the detector's
+string top with the replica's tap and drives FLAG.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - macro supply, a quiet analog rail
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - VMON
+     - analog input
+     - 1.08 to 1.32 V DC
+     - the monitored rail, AC-coupled inside the macro
+   * - IBIAS
+     - analog input
+     - 10 uA sunk, within 10 %
+     - bias reference, a diode-connected PMOS to VDD
+   * - RANGE
+     - digital input
+     - VDD domain
+     - 0 selects the 2 MHz band, 1 the 20 MHz band
+   * - FLAG
+     - digital output
+     - VDD domain, up to 50 fF
+     - 1 while the ripple is above the threshold, 0 during the hold
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - VDD and the DC level of VMON
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - IBIAS, sunk from the pin
+     - 9 uA
+     - 10 uA
+     - 11 uA
+   * - Source driving VMON (the characterisation's regulator model)
+     -
+     - 0.5 ohm and 1 nH, 100 pF at the pin
+     -
+
+Using the macro
+---------------
+
+After power-up, the macro holds FLAG low for 7 to 22 us while its coupling
+capacitors and filter settle. Every edge on RANGE restarts the hold, so you
+can switch bands at any time and ignore FLAG until the hold has ended. A
+slow supply ramp does not end the hold early, because a supply level
+detector keeps the timer cleared until VDD can bias the macro.
+
+FLAG rises within 5 us of a 40 mV pp tone at the 2 MHz centre and within
+1 us at the 20 MHz centre, and stays low for an 8 mV pp tone. Once set, FLAG
+stays high until the ripple falls about 2 mV pp below the threshold.
+
+The threshold applies to the peak-to-peak of the in-band fundamental at the
+VMON pin. Harmonics are filtered before the detector, so a 24 mV pp triangle
+reads like a sine of about 19 mV pp. Ripple outside the band is rejected
+(60 mV pp at a tenth or ten times the centre leaves FLAG low).
+
+The threshold is a bias current times an rppd and rhigh resistance, divided
+by the gain ahead of the detector, so it scales with IBIAS. With IBIAS at 0.9
+and 1.1 times its value, the threshold at tt moves from about 15.6 mV pp to
+14.7 and 16.6 mV pp. If you derive IBIAS from a bandgap voltage across an
+rppd resistor, the resistor's spread cancels. With IBIAS open, FLAG rises as
+soon as the hold ends, so a lost bias is visible.
+
+Characteristics
+---------------
+
+The table gives every figure of the specification and of the project's own
+rows as its minimum, typical and maximum over the corners tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C,
+passives bcs). The typical value is the one at tt. The schematic column runs
+every block as a schematic with estimated wire loads. The extracted column
+runs the detector pair, the replica tap and the comparator extracted from
+their layouts and the other blocks as schematics. The model column is the
+behavioural model of ``model/``, fitted to block simulations at each corner.
+"Sources of the figures" below gives the command behind each column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 15 15 15 21
+
+   * - Figure
+     - Limit
+     - Schematic min / typ / max
+     - Extracted min / typ / max
+     - Model min / typ / max
+     - Figure printed, unit
+
+   * - Set time, 40 mV pp at the 2 MHz centre (rows 1, 2)
+     - at most 5 us
+     - 1.03 / 1.03 / 1.25
+     - 1.04 / 1.04 / 1.27
+     - no model figure
+     - flag_low.set_us, us
+
+   * - Stays low, 8 mV pp at the 2 MHz centre (rows 1, 2)
+     - at least 10 us
+     - 10.5 / 10.5 / 10.5
+     - 10.5 / 10.5 / 10.5
+     - no model figure
+     - flag_low.quiet_us, us (the run's length)
+
+   * - Set time, 40 mV pp at the 20 MHz centre (rows 1, 2)
+     - at most 1 us
+     - 0.174 / 0.174 / 0.214
+     - 0.184 / 0.184 / 0.228
+     - no model figure
+     - flag_high.set_us, us
+
+   * - Stays low, 8 mV pp at the 20 MHz centre (rows 1, 2)
+     - at least 2 us
+     - 2.1 / 2.1 / 2.1
+     - 2.1 / 2.1 / 2.1
+     - no model figure
+     - flag_high.quiet_us, us (the run's length)
+
+   * - Stays low, 60 mV pp at 200 kHz, 2 MHz range (row 3)
+     - at least 20 us
+     - 20.5 / 20.5 / 20.5
+     - 20.5 / 20.5 / 20.5
+     - no model figure
+     - reject_low.quiet_below_us, us
+
+   * - Stays low, 60 mV pp at 20 MHz, 2 MHz range (row 3)
+     - at least 10 us
+     - 10.5 / 10.5 / 10.5
+     - 10.5 / 10.5 / 10.5
+     - no model figure
+     - reject_low.quiet_above_us, us
+
+   * - Stays low, 60 mV pp at 2 and 200 MHz, 20 MHz range (row 3)
+     - at least 2 us
+     - 2.1 / 2.1 / 2.1
+     - 2.1 / 2.1 / 2.1
+     - no model figure
+     - reject_high, us
+
+   * - Centre, 2 MHz range (row 4)
+     - 1.3 to 3.1 MHz
+     - 1.823 / 1.993 / 2.101
+     - 1.823 / 1.993 / 2.101
+     - 1.808 / 1.976 / 2.085
+     - ac.centre_low_mhz; model.centre_low_mhz, MHz
+
+   * - Centre, 20 MHz range (row 4)
+     - 13 to 31 MHz
+     - 18.85 / 20.34 / 21.11
+     - 18.85 / 20.34 / 21.11
+     - 18.44 / 19.78 / 20.32
+     - ac.centre_high_mhz; model.centre_high_mhz, MHz
+
+   * - Filter Q, 2 MHz range
+     - at least 1.5
+     - 2.28 / 2.59 / 2.67
+     - 2.28 / 2.59 / 2.67
+     - 2.16 / 2.46 / 2.57
+     - ac.q_low; model.q_low
+
+   * - Filter Q, 20 MHz range
+     - at least 1.5
+     - 2.45 / 2.61 / 2.61
+     - 2.45 / 2.61 / 2.61
+     - 2.44 / 2.60 / 2.60
+     - ac.q_high; model.q_high
+
+   * - Threshold sigma, 30 mismatch samples at slow_cold, 2 MHz range (row 5)
+     - at most 2 mV pp, stretch 1
+     - not run
+     - - / 0.69 / -
+     - no model figure
+     - threshold.low_mvpp, mV pp
+
+   * - Threshold sigma, 30 mismatch samples at slow_cold, 20 MHz range (row 5)
+     - at most 2 mV pp, stretch 1
+     - not run
+     - - / 0.73 / -
+     - no model figure
+     - threshold.high_mvpp, mV pp
+
+   * - Supply current with IBIAS, tt (row 6)
+     - at most 500 uA
+     - - / 301.3 / -
+     - - / 301.2 / -
+     - no model figure
+     - supply.idd_ua, uA
+
+   * - Model against transistors, larger range difference (row 7)
+     - at most 3 mV pp at tt
+     - not run
+     - not run
+     - 0.53 / 0.53 / 0.83
+     - model.error_mvpp, mV pp
+
+   * - Input-referred noise, 2 MHz range (stretch)
+     - at most 300 uV rms
+     - 92 / 103 / 126
+     - 92 / 104 / 127
+     - 93 / 106 / 131
+     - noise.low_uvrms; model.noise_low_uvrms, uV rms
+
+   * - Input-referred noise, 20 MHz range (stretch)
+     - at most 300 uV rms
+     - 220 / 240 / 279
+     - 219 / 239 / 279
+     - 218 / 237 / 277
+     - noise.high_uvrms; model.noise_high_uvrms, uV rms
+
+   * - Ring-down after ten periods, 2 MHz range
+     - at most 0.1
+     - 0.0005 / 0.0012 / 0.0015
+     - 0.0005 / 0.0011 / 0.0015
+     - no model figure
+     - ring.decay_low
+
+   * - Ring-down after ten periods, 20 MHz range
+     - at most 0.1
+     - 0.0007 / 0.0009 / 0.0013
+     - 0.0007 / 0.0009 / 0.0013
+     - no model figure
+     - ring.decay_high
+
+   * - Start-up with RANGE edges, FLAG low
+     - at least 60 us
+     - 61 / 61 / 61
+     - 61 / 61 / 61
+     - no model figure
+     - startup.quiet_us, us (the run's length)
+
+   * - Start-up to ready
+     - at most 50 us
+     - 10.3 / 13.0 / 16.9
+     - 10.3 / 13.0 / 16.9
+     - no model figure
+     - startup.ready_us, us
+
+   * - Threshold, 2 MHz range
+     - 13 to 25 mV pp
+     - 15.60 / 15.60 / 19.69
+     - 15.88 / 15.88 / 20.13
+     - 15.86 / 15.94 / 19.62
+     - threshold.low_mvpp; model.predicted_low_mvpp, mV pp
+
+   * - Threshold, 20 MHz range
+     - 13 to 25 mV pp
+     - 15.46 / 15.46 / 17.93
+     - 15.93 / 15.93 / 18.46
+     - 15.40 / 15.40 / 17.84
+     - threshold.high_mvpp; model.predicted_high_mvpp, mV pp
+
+   * - Split of the two ranges' thresholds
+     - at most 10 %
+     - 0.9 / 0.9 / 9.4
+     - 0.3 / 0.3 / 8.7
+     - no model figure
+     - threshold.range_split_pct, % (8.3 at slow_cold extracted)
+
+   * - FLAG edges after the first rise during the ramp
+     - 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - no model figure
+     - threshold.extra_edges_low and _high
+
+   * - Reading moved by halving the ramp rate, 2 MHz range, tt
+     - at most 2 %
+     - - / 1.28 / -
+     - - / 1.11 / -
+     - no model figure
+     - threshold_rate.rate_shift_low_pct, %
+
+   * - Reading moved by halving the ramp rate, 20 MHz range, tt
+     - at most 2 %
+     - - / 1.40 / -
+     - - / 1.47 / -
+     - no model figure
+     - threshold_rate.rate_shift_high_pct, %
+
+   * - Hold after power-up
+     - 7 to 22 us
+     - 10.3 / 13.0 / 16.9
+     - 10.3 / 13.0 / 16.9
+     - no model figure
+     - startup.hold_us, us
+
+   * - FLAG low on a 100 us supply ramp
+     - at least 140 us
+     - 140.5 / 140.5 / 140.5
+     - 140.5 / 140.5 / 140.5
+     - no model figure
+     - startup_slow.quiet_us, us (the run's length)
+
+   * - Hysteresis at the pin, 2 MHz range
+     - none
+     - not run
+     - not run
+     - 1.22 / 2.02 / 3.92
+     - model: threshold less release, mV pp
+
+   * - Hysteresis at the pin, 20 MHz range
+     - none
+     - not run
+     - not run
+     - 1.29 / 1.96 / 3.56
+     - model: threshold less release, mV pp
+
+The threshold figures are readings of a slow amplitude ramp, taken at the
+first rise of FLAG. A steady tone sets FLAG slightly lower. Halving the ramp's
+rate lowers the reading by 1.1 to 1.5 % at tt, and in the 20 MHz range at tt a
+steady noiseless tone set FLAG at the reading less 0.5 mV pp and stayed low at
+the reading less 0.65 mV pp. The model predicts the steady-state threshold.
+
+Over the crossings, the threshold stays within 13 to 25 mV pp in both ranges.
+The extracted figures below are from ``signoff run
+signoff/hiprim_crossings.toml`` and the schematic ones from ``make
+crossings`` (``runs/crossings.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Threshold, 2 MHz range
+     - Threshold, 20 MHz range
+     - Hold after power-up
+   * - ss, 1.08 V, 125 C, bcs passives
+     - 20.63 mV pp (extracted)
+     - 19.83 mV pp (extracted)
+     - 8.02 us (extracted)
+   * - ff, 1.08 V, 125 C, wcs passives
+     - 23.95 mV pp (extracted)
+     - 23.65 mV pp (extracted)
+     - 20.90 us (extracted)
+   * - ff, 1.32 V, -40 C, wcs passives
+     - 15.34 mV pp (schematic)
+     - 15.97 mV pp (schematic)
+     - 20.88 us (extracted)
+   * - tt, IBIAS at 0.9 times
+     - 14.73 mV pp (schematic)
+     - 14.42 mV pp (schematic)
+     -
+   * - tt, IBIAS at 1.1 times
+     - 16.56 mV pp (schematic)
+     - 16.60 mV pp (schematic)
+     -
+   * - tt, IBIAS open
+     - FLAG rises at 13.0 us, as the hold ends (schematic)
+     -
+     -
+
+The drawn cells have rows of their own, simulated extracted at the three
+corners (``signoff run signoff/CELL.toml``). The detector pair and the
+comparator run nominal devices, so their figures show what the layout adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - hiprim_detector_pair, rest mismatch of the two drains
+     - at most 2 mV
+     - below 1e-8 mV
+     - below 1e-8 mV
+     - below 1e-8 mV
+   * - hiprim_replica_tap, tap offset over its resistors' drop
+     - 0.95 to 1.05
+     - 1.002
+     - 1.002
+     - 0.999
+   * - hiprim_comparator, hysteresis
+     - 5 to 30 mV
+     - 14.9 mV
+     - 11.5 mV
+     - 17.5 mV
+   * - hiprim_comparator, offset
+     - within 5 mV
+     - -0.10 mV
+     - -0.06 mV
+     - -0.16 mV
+
+False flags
+-----------
+
+The model predicts, for one part, the probability that FLAG sets within a
+record under a steady tone below its threshold. The detected amplitude moves
+with the in-phase part of the in-band noise, filtered by the detector and its
+string-top filter. FLAG sets at the first upcrossing of the part's set level
+by that envelope, and the hysteresis then keeps it set until the envelope
+falls through the release level. Mismatch is not noise, so it is given apart
+as the share of parts whose set level lies below the tone, from the threshold
+sigma of the 30 mismatch samples (0.69 and 0.73 mV pp at slow_cold).
+
+At tt, with the noise of the transistors from ``.noise`` (``make
+false-flags``, ``runs/false_flags_prediction.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Range
+     - FLAG sets within 1 ms, 1 s, 1 h
+     - Share of parts set below the tone
+   * - 8 mV pp
+     - 2 MHz
+     - below 1e-200 in each
+     - 8e-29
+   * - 8 mV pp
+     - 20 MHz
+     - below 1e-200 in each
+     - 9e-22
+   * - 0.8 of the threshold (12.5 mV pp)
+     - 2 MHz
+     - below 1e-200 in each
+     - 2.9e-6
+   * - 0.8 of the threshold (12.0 mV pp)
+     - 20 MHz
+     - 6e-44, 6e-41, 2e-37
+     - 2.2e-5
+
+The envelope noise is 44 uV rms over 254 kHz in the 2 MHz range and 102 uV
+rms over 1.76 MHz in the 20 MHz range, against a gap of 1.5 mV peak to the set
+level at 0.8 of the threshold, so a quiet part practically never flags. The
+spread of the set level between parts dominates, and noise on the rail
+itself, which the macro cannot tell from ripple, adds to the tone.
+
+The prediction was checked against seeded transistor runs in the 20 MHz range
+at tt (schematic netlists, ``make false-flags``, ``runs/false_flags.csv``).
+Each run reads its threshold from the ramp (15.46 mV pp), then plays a tone
+0.9 or 1.0 mV pp below that reading for 20 us with white noise of 67.5
+nV/rtHz added to the rail, the macro's own input-referred density at the
+centre. FLAG set in 11 of 12 runs at 0.9 mV pp and 3 of 12 at 1.0 mV pp. An
+earlier run of the same script at 1.0 and 1.2 mV pp set FLAG in 3 and 0 of
+12, and the gaps were then moved to where the count is neither 0 nor 12. The
+model predicts 11.8 and 8.7 when it takes its own steady threshold
+(14.98 mV pp) as the set level, and almost none when it takes the ramp
+reading, because the steady set level lies about 0.5 mV pp below the
+reading. Near the set level the count is steep, so a shift of 0.1 mV pp in
+the set level changes it several times over, and the model errs on the side
+of more false flags.
+
+Plots
+-----
+
+The plots are drawn by ``make datasheet-plots LABEL="CI run of commit
+165bc19"`` (``scripts/plot_datasheet.py``) from the folder that ``signoff run
+signoff/hiprim.toml`` left in ``build/signoff/hiprim`` in the CI run of
+commit 165bc19, and from ``runs/crossings.csv``. Each names its run in its
+caption.
+
+.. figure:: datasheet/filter_response.png
+
+   Gain from the VMON pin to the band-pass output in both ranges at the three
+   corners (bench ac).
+
+.. figure:: datasheet/threshold_corners.png
+
+   Threshold in both ranges at the three corners, at the crossings and with
+   IBIAS at 0.9 and 1.1 times, with the 13 to 25 mV pp design window.
+
+.. figure:: datasheet/threshold_mismatch.png
+
+   Threshold of the 30 mismatch samples at slow_cold in both ranges.
+
+.. figure:: datasheet/set_time.png
+
+   Set time against the ripple at the pin, at the measured centre of each
+   range (benches flag_low and flag_high).
+
+.. figure:: layout_hiprim_detector_pair.png
+
+   hiprim_detector_pair, 83.3 x 53.0 um.
+
+.. figure:: layout_hiprim_replica_tap.png
+
+   hiprim_replica_tap, 23.9 x 183.1 um.
+
+.. figure:: layout_hiprim_comparator.png
+
+   hiprim_comparator, 54.0 x 30.3 um.
+
+The layout pictures are drawn by ``python3 layout/plot_layout.py CELL`` from
+the GDS that ``make layout`` writes.
+
+Sources of the figures
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Command
+     - Netlists
+   * - Schematic
+     - ``signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0``
+     - every block as a schematic with estimated wire loads
+   * - Extracted
+     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on a clean clone of commit 165bc19
+     - drawn core extracted, other blocks as schematics
+   * - Model at tt
+     - the model bench, ``python3 -m model.bench``, in the same CI run
+     - drawn core extracted
+   * - Model at slow_cold and fast_hot
+     - ``make model-corners`` (``runs/model_corners.txt``)
+     - drawn core extracted
+   * - Crossings
+     - ``signoff run signoff/hiprim_crossings.toml`` in CI, and ``make crossings``
+     - extracted core in CI, schematics in ``make crossings``
+   * - False flags
+     - ``make false-flags``
+     - schematics
+
+The sign-off command labels runs with the drawn core extracted "schematic" in
+its tables, because only the three drawn cells have layouts. The model bench
+prints the fitted parameters beside its prediction: centre, Q and gain of the
+filter, the gain of each stage at the centre, the share of the tone that
+reaches the detector gate, the device's slope factor, the tap offset, the
+comparator's offset and hysteresis, and the noise.

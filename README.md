@@ -13,7 +13,7 @@ The rail reaches the filter through a 2 pF MIM coupler. The band-pass filter is 
 
 ## Results
 
-The macro's figures come from two kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell below gives the schematic figure first and the extracted-core figure second. The schematic figures are from `signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0`, with every block as a schematic. The drawn cells' schematics carry no estimated wire loads, and the other blocks' schematics do. The extracted-core figures are from `signoff run signoff/hiprim.toml` in CI (`.ci/run` on a clean clone of commit 84d4ab4), where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics. The sign-off command labels such mixed runs "schematic" in its tables. The bench names a deck under `benches/`.
+The macro's figures come from three kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell below gives the schematic figure, then the extracted-core figure, then the model's figure where the model makes one. The schematic figures are from `signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0`, with every block as a schematic. The drawn cells' schematics carry no estimated wire loads, and the other blocks' schematics do. The extracted-core figures are from `signoff run signoff/hiprim.toml` in CI (`.ci/run` on a clean clone of commit 165bc19), where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics. The sign-off command labels such mixed runs "schematic" in its tables. The model's figures come from the model bench (`python3 -m model.bench`), which fits the Python model to block simulations with the drawn core extracted: at tt in the same CI run, and at slow_cold and fast_hot from `make model-corners` (`runs/model_corners.txt`). The bench names a deck under `benches/`. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum and its source.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -23,13 +23,13 @@ The macro's figures come from two kinds of run at the corners tt (1.2 V, 27 C), 
 | 1, 2: stays low, 8 mV pp at the 20 MHz centre | at least 2 us | 2.1 / 2.1 us (run length) | 2.1 / 2.1 us | 2.1 / 2.1 us | flag_high |
 | 3: stays low, 60 mV pp at 200 kHz and 20 MHz, 2 MHz range | at least 20 and 10 us | 20.5 and 10.5 us in both | the same | the same | reject_low |
 | 3: stays low, 60 mV pp at 2 MHz and 200 MHz, 20 MHz range | at least 2 us | 2.1 and 2.1 us in both | the same | the same | reject_high |
-| 4: centre, 2 MHz range | 1.3 to 3.1 MHz | 1.993 / 1.993 MHz | 1.823 / 1.823 MHz | 2.101 / 2.101 MHz | ac |
-| 4: centre, 20 MHz range | 13 to 31 MHz | 20.34 / 20.34 MHz | 18.85 / 18.85 MHz | 21.11 / 21.11 MHz | ac |
-| filter Q, 2 MHz and 20 MHz ranges | at least 1.5 | 2.59, 2.61 in both | 2.67, 2.54 in both | 2.28, 2.45 in both | ac |
+| 4: centre, 2 MHz range | 1.3 to 3.1 MHz | 1.993 / 1.993 / 1.976 MHz | 1.823 / 1.823 / 1.808 MHz | 2.101 / 2.101 / 2.085 MHz | ac; model |
+| 4: centre, 20 MHz range | 13 to 31 MHz | 20.34 / 20.34 / 19.78 MHz | 18.85 / 18.85 / 18.44 MHz | 21.11 / 21.11 / 20.32 MHz | ac; model |
+| filter Q, 2 MHz and 20 MHz ranges | at least 1.5 | 2.59, 2.61 / the same / 2.46, 2.60 | 2.67, 2.54 / the same / 2.57, 2.48 | 2.28, 2.45 / the same / 2.16, 2.44 | ac; model |
 | 5: threshold sigma, 30 samples, 2 MHz and 20 MHz ranges | at most 2 mV pp (stretch 1) | | not run / 0.69 and 0.73 mV pp | | threshold |
 | 6: supply current, IBIAS included | at most 500 uA | 301.3 / 301.2 uA | | | supply |
-| 7: model against transistors | at most 3 mV pp | not built | | | model |
-| stretch: input-referred noise, 2 MHz and 20 MHz ranges | at most 300 uV rms | 103 and 240 / 104 and 239 uV | 92 and 220 / 92 and 219 uV | 126 and 279 / 127 and 279 uV | noise |
+| 7: model against transistors, larger of the two ranges | at most 3 mV pp | 0.53 mV pp | 0.83 mV pp | 0.62 mV pp | model |
+| stretch: input-referred noise, 2 MHz and 20 MHz ranges | at most 300 uV rms | 103 and 240 / 104 and 239 / 106 and 237 uV | 92 and 220 / 92 and 219 / 93 and 218 uV | 126 and 279 / 127 and 279 / 131 and 277 uV | noise; model |
 | ring-down ten periods after a kick, 2 MHz and 20 MHz | at most 0.1 | 0.0012 and 0.0009 / 0.0011 and 0.0009 | 0.0015 and 0.0007 in both | 0.0005 and 0.0013 in both | ring |
 | start-up with RANGE edges: FLAG stays low | at least 60 us | 61 / 61 us (run length) | 61 / 61 us | 61 / 61 us | startup |
 | start-up: ready | at most 50 us | 13.0 / 13.0 us | 16.9 / 16.9 us | 10.3 / 10.3 us | startup |
@@ -38,8 +38,8 @@ The project's own rows hold at every corner in both kinds of run:
 
 | Project row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| threshold, 2 MHz range | 13 to 25 mV pp | 15.60 / 15.88 | 15.85 / 16.14 | 19.69 / 20.13 | threshold |
-| threshold, 20 MHz range | 13 to 25 mV pp | 15.46 / 15.93 | 17.02 / 17.54 | 17.93 / 18.46 | threshold |
+| threshold, 2 MHz range | 13 to 25 mV pp | 15.60 / 15.88 / 15.94 | 15.85 / 16.14 / 15.86 | 19.69 / 20.13 / 19.62 | threshold; model |
+| threshold, 20 MHz range | 13 to 25 mV pp | 15.46 / 15.93 / 15.40 | 17.02 / 17.54 / 16.71 | 17.93 / 18.46 / 17.84 | threshold; model |
 | split of the two ranges' thresholds | at most 10 % | 0.9 / 0.3 % | 7.1 / 8.3 % | 9.4 / 8.7 % | threshold |
 | FLAG edges after the first rise during the ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 | threshold |
 | reading moved by halving the ramp rate, 2 MHz and 20 MHz | at most 2 % | 1.28 and 1.40 / 1.11 and 1.47 % | | | threshold_rate |
@@ -56,7 +56,7 @@ The crossings that failed in the first cut are held by `signoff/hiprim_crossings
 
 The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the three GDS files. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap from the signal string, is caught by LVS and by the tap-ratio row.
 
-Only model_threshold_error stays open, with the Python model, its planted fault and the datasheet (`signoff/pending`).
+The model's threshold is predicted from block parameters and is not fitted to the threshold itself. The model bench's own transistor reading matches the threshold bench's extracted-core figures at each corner.
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the VMON pin, so a triangle of 24 mV pp reads like a sine of about 19 mV pp.
 
@@ -101,12 +101,15 @@ Both commands first install the Python packages they need (`requirements.txt`) w
 |---|---|
 | `make crossings` | `runs/crossings.csv`: each block's shortest bench and the threshold, flag and start-up benches at ss 1.08 V 125 C (bcs passives), ff 1.08 V 125 C and ff 1.32 V -40 C (wcs passives), and at tt with IBIAS at 0.9, 1.1 and 0 times |
 | `make steady-tones` | `runs/steady_tones.csv`: tones 5 % above and below the tt threshold, held for 100 us |
+| `make model-corners` | `runs/model_corners.txt`: the model bench at slow_cold and fast_hot, drawn core extracted |
+| `make false-flags` | `runs/false_flags_runs.csv`, `runs/false_flags.csv` and `runs/false_flags_prediction.txt`: seeded transistor runs with noise near the 20 MHz threshold at tt, counted beside the model's prediction, and the model's false-flag odds for long records |
+| `make datasheet-plots` | `doc/datasheet/*.png`, drawn from the folder that `signoff run signoff/hiprim.toml` leaves in `build/signoff/hiprim` |
 
 ## Sign-off configurations
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/hiprim.toml` | models | every locked row and the project's own rows at tt, slow_cold and fast_hot, with the three drawn cells extracted |
+| `signoff/hiprim.toml` | models | every locked row and the project's own rows at tt, slow_cold and fast_hot, with the three drawn cells extracted, and the two planted circuit faults (swapped comparator inputs, and the gain stages' shunt a tenth of its length) |
 | `signoff/hiprim_crossings.toml` | models | the crossing cases that failed in the first cut: the hold, the 20 MHz flag and the threshold window |
 | `signoff/hiprim_detector_pair.toml` | analog | DRC, LVS and the detectors' rest match, extracted |
 | `signoff/hiprim_replica_tap.toml` | analog | DRC, LVS and the tap ratio, extracted, with the planted layout fault |
@@ -117,12 +120,12 @@ Both commands first install the Python packages they need (`requirements.txt`) w
 | Folder | Contents |
 |---|---|
 | `netlists/` | one subcircuit a block, and the top `hiprim.spice` with the large capacitors |
-| `benches/` | the sign-off benches and their shared control files; `benches/cells/` holds the drawn cells' benches, and `benches/blocks/` block benches run with `benches/blocks/run CORNER DECK` |
+| `benches/` | the sign-off benches and their shared control files; `benches/cells/` holds the drawn cells' benches, `benches/blocks/` block benches run with `benches/blocks/run CORNER DECK`, and `benches/model/` the model bench's block decks |
 | `layout/` | the Magic scripts of the drawn cells, the resistor-layer step and the picture script |
 | `rules/` | the KLayout scripts that measure the latch-up rule LU.b and the wide-metal spacing rules |
-| `model/` | the threshold reading of the amplitude-ramp record |
-| `scripts/` | the crossing and steady-tone runner, the bench timer and the demonstration plot |
+| `model/` | the behavioural model (`hiprim_model.py`), its fit to block simulations (`fit.py`), the model bench (`bench.py`), the false-flag odds (`false_flag.py`, `predict.py`) and the threshold reading of the amplitude-ramp record |
+| `scripts/` | the crossing, steady-tone and false-flag runners, the bench timer, and the demonstration and datasheet plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `runs/` | records of the make targets that CI does not run |
 | `tests/` | the Python tests, their cases, and the planted faults |
-| `doc/` | the design review, the design notes and the plots |
+| `doc/` | the datasheet, the design review, the design notes and the plots |
