@@ -535,7 +535,7 @@ Sources of the figures
      - ``signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0``
      - every block as a schematic with estimated wire loads
    * - Extracted
-     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on a clean clone of commit 165bc19
+     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on clean clones of commits 165bc19 and 2f72c48, which gave the same figures
      - drawn core extracted, other blocks as schematics
    * - Model at tt
      - the model bench, ``python3 -m model.bench``, in the same CI run

@@ -277,7 +277,10 @@ Operating point at slow_cold
 
 CI time
    ``.ci/run`` on a clean clone of commit 84d4ab4 took 2460 s on 8 cores,
-   against an aim of 30 minutes. The main configuration took 2153 s, and its
+   against an aim of 30 minutes. With the model bench, the two extra set
+   times of each flag bench and the second circuit fault, commit 2f72c48 took
+   2899 s, with the benches listed longest first; its threshold bench took
+   11607 CPU seconds, up to 428 s a run. The main configuration took 2153 s, and its
    threshold bench (three corners and 30 samples at slow_cold) took 10432 CPU
    seconds of it, up to 374 s a run. Each of its four transient runs spends
    its first 13 to 21 us powering up and waiting for the hold at the fine

@@ -268,5 +268,6 @@ Review of the revised plan
        ``.ci/run`` prints each configuration's time and each bench's CPU
        time. Coarse steps before the tone were tried and not kept.
      - CI's own wall time, printed by ``.ci/run``: 2460 s on 8 cores for
-       commit 84d4ab4, above the 30-minute aim. The threshold bench's 33 runs
-       took 10432 CPU seconds of it.
+       commit 84d4ab4 and 2899 s for commit 2f72c48 with the model bench,
+       above the 30-minute aim and listed in ``signoff/pending``. The
+       threshold bench's 33 runs took 10432 and 11607 CPU seconds.
