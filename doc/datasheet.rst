@@ -13,7 +13,8 @@ The rail is AC-coupled through a 2 pF MIM capacitor into a gm-C band-pass
 filter with a Q of about 2.5. Two gain stages follow, then the signal
 detector, whose drain falls as the tone grows. The comparator, with a
 hysteresis of about 2 mV pp referred to the pin, compares the detector's
-string top with the replica's tap and drives FLAG.
+string top with the replica's tap and drives FLAG. The hysteresis figure is
+the model bench's at tt, with the drawn core extracted.
 
 Ports
 -----
@@ -92,13 +93,15 @@ stays high until the ripple falls about 2 mV pp below the threshold.
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the
 VMON pin. Harmonics are filtered before the detector, so a 24 mV pp triangle
-reads like a sine of about 19 mV pp. Ripple outside the band is rejected
+reads like a sine of about 19 mV pp, because its fundamental is 0.81 of
+its peak-to-peak. Ripple outside the band is rejected
 (60 mV pp at a tenth or ten times the centre leaves FLAG low).
 
 The threshold is a bias current times an rppd and rhigh resistance, divided
 by the gain ahead of the detector, so it scales with IBIAS. With IBIAS at 0.9
 and 1.1 times its value, the threshold at tt moves from about 15.6 mV pp to
-14.7 and 16.6 mV pp. If you derive IBIAS from a bandgap voltage across an
+14.7 and 16.6 mV pp (threshold bench, schematic netlists, ``make
+crossings``). If you derive IBIAS from a bandgap voltage across an
 rppd resistor, the resistor's spread cancels. With IBIAS open, FLAG rises as
 soon as the hold ends, so a lost bias is visible.
 
@@ -345,9 +348,11 @@ behavioural model of ``model/``, fitted to block simulations at each corner.
 
 The threshold figures are readings of a slow amplitude ramp, taken at the
 first rise of FLAG. A steady tone sets FLAG slightly lower. Halving the ramp's
-rate lowers the reading by 1.1 to 1.5 % at tt, and in the 20 MHz range at tt a
-steady noiseless tone set FLAG at the reading less 0.5 mV pp and stayed low at
-the reading less 0.65 mV pp. The model predicts the steady-state threshold.
+rate lowers the reading by 1.1 to 1.5 % at tt (bench threshold_rate, drawn
+core extracted). In the 20 MHz range at tt, schematic netlists, a steady
+noiseless tone set FLAG at the reading less 0.5 mV pp and stayed low at the
+reading less 0.65 mV pp. Those runs used the false-flag deck's steady-run
+settings and are not kept under ``runs/``. The model predicts the steady-state threshold.
 
 Over the crossings, the threshold stays within 13 to 25 mV pp in both ranges.
 The extracted figures below are from ``signoff run

@@ -314,9 +314,40 @@ Gain stage fit
 Detector conversion
    The detector device is fitted to the EKV law from a sweep of its drain
    current with the gate tied to the drain through R3 (1.2 % rms error from
-   0.08 to 100 uA at tt). The diode sweep alone cannot tell how much of the
+   0.08 to 100 uA, model bench at tt, drawn core extracted). The diode sweep alone cannot tell how much of the
    tone at the detector input reaches the gate, so the share is fitted from
    a conversion sweep in amplitude steps at the centre. With that share
    (0.80 in the 2 MHz range and 0.88 in the 20 MHz range at tt), the
    mean-current equation matches the measured drain shift within 1 mV from
    50 to 300 mV peak.
+
+Missing block in the model bench
+   The first model bench listed only the blocks of its own block decks, so
+   its transistor threshold reading failed with an unknown hiprim_hold
+   subcircuit (``signoff sim signoff/hiprim.toml model --corner tt``). The
+   hold is now listed with the other blocks.
+
+Noise referred to the pin
+   Integrating the pin-referred density over a decade each side of the
+   centre gave 757 and 2803 uV rms at tt against the noise bench's 104 and
+   239, because the density far from the centre is divided by a small gain.
+   The model now integrates the noise at the detector input and divides by
+   the centre gain, as the noise bench does, and gives 106 and 237 uV rms.
+
+Envelope pole of the false-flag prediction
+   With the detector drain's step response (66 ns in the 20 MHz range at
+   tt, schematic netlists) as the envelope pole, the predicted envelope
+   noise was 145 uV rms. The comparator sees the string top, whose filter
+   adds a pole, and its step response gives 180 ns and 101 uV rms. The
+   prediction now takes the string top.
+
+Ramp reading against the steady set level
+   The seeded false-flag runs (``make false-flags``, 20 MHz range, tt,
+   schematic netlists) set FLAG in 11 of 12 and 3 of 12 runs with the tone
+   0.9 and 1.0 mV pp below the ramp reading, which a prediction at the
+   reading puts near zero. A steady noiseless tone sets FLAG from about
+   0.5 mV pp below the reading, because the ramp's lag raises the reading.
+   ``runs/false_flags.csv`` keeps both predictions, at the reading and at
+   the model's steady threshold. The threshold rows keep the ramp reading,
+   and the datasheet states the difference.
+
