@@ -4,7 +4,9 @@
 
 .param range_v=0
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
-.options method=gear reltol=1e-4 klu
+* The default sparse solver: the run starts from 0 V, and KLU took about five
+* times the Newton iterations per step while the hold ran
+.options method=gear reltol=1e-4
 .save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.topr) v(xdut.hold) v(since) v(held)
 
 * Stay low with 60 mV pp at a tenth of the nominal centre

@@ -3,7 +3,9 @@
 .include netlists/hiprim.spice
 
 VRNG rsrc 0 PWL(0 0 {ramp_s} {vdd} 25u {vdd} 25.2u 0 40u 0 40.2u {vdd})
-.options method=gear reltol=1e-4 klu
+* The default sparse solver: the run starts from 0 V, and KLU took about five
+* times the Newton iterations per step while the hold ran
+.options method=gear reltol=1e-4
 .save v(vdd) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.hold)
 
 .control

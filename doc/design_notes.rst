@@ -124,7 +124,8 @@ Operating points at full supply
    source stepping both failed), which voided the run. Removing either block
    let it converge. A shunt of 10 Gohm on every node (``rshunt=1e10`` in the
    configuration's spice options, 0.1 nA per volt), KLU in every bench but
-   the noise bench (KLU breaks .noise), and a nodeset of the settled state
+   the noise bench (KLU breaks .noise; the transient benches later went back
+   to the default solver, see Solver in the transient benches), and a nodeset of the settled state
    (timer charged, FLAG low) in the ac bench make the nominal corners
    converge.
 
@@ -295,6 +296,25 @@ CI time
    5 min 23 s, 5 min 1 s and 5 min 36 s against 4 min 13 s, because the
    error control, not the limit, sets most steps and a looser limit costs
    rejected steps. The readings moved by up to 1 %, so the limit stays.
+
+Solver in the transient benches
+   The transient benches used KLU, which the full-supply operating points
+   had needed (see Operating points at full supply). Timed by ngspice's
+   ``rusage`` on copies of the threshold deck that the CI run of commit
+   9b9e051 wrote for slow_cold, sample 21, each of its four runs spent about
+   40 s powering up: KLU took about 27 Newton iterations per time step while
+   the hold ran. A power-up to 10 us took 18705 iterations and 17 s with KLU
+   and 3493 iterations and 3.3 s with the default sparse solver. The whole
+   deck took 130 s against 256 s, and the tt deck 124 s against 190 s
+   (``ngspice -b`` on the copies, one at a time a core, not committed). The
+   readings moved by 0.01 mV pp at most: 15.885 and 15.931 against 15.877
+   and 15.930 mV pp at tt, 17.668 and 18.950 against 17.664 and 18.951 at
+   sample 21. The transient benches start from 0 V and take no operating
+   point at full supply, so they now use the default solver; the ac bench
+   keeps KLU for its operating point. ``signoff sim signoff/hiprim.toml
+   threshold --corner slow_cold --samples 30`` then passed every sample in
+   8 min 13 s wall and 3786 CPU s for 31 runs, with sigmas of 0.688 and
+   0.733 mV pp (0.690 and 0.733 with KLU in CI).
 
 Model
 -----
