@@ -540,7 +540,7 @@ Sources of the figures
      - ``signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0``
      - every block as a schematic with estimated wire loads
    * - Extracted
-     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on clean clones of commits 165bc19 and 2f72c48, which gave the same figures
+     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on clean clones of commits 165bc19 and 2f72c48, which gave the same figures; commit c28a7fb, with the transient benches on the default solver, gave them again except the 2 MHz threshold at fast_hot (20.17 mV pp), the split at fast_hot (8.9 %) and the 2 MHz ramp-rate shift (1.26 %)
      - drawn core extracted, other blocks as schematics
    * - Model at tt
      - the model bench, ``python3 -m model.bench``, in the same CI run

@@ -287,7 +287,7 @@ CI time
    its first 13 to 21 us powering up and waiting for the hold at the fine
    step of the following tone, and the ramps had to slow down to read the
    steady-state threshold. Shorter power-up at coarse steps was slower, as
-   noted above, so the time is still open.
+   noted above. Most of that time was the solver's, as the next note shows.
 
    The ramp's step limit was tried at a 15th, a 45th and a 60th of the tone
    period against the 30th that the benches use (``signoff sim
@@ -315,6 +315,21 @@ Solver in the transient benches
    threshold --corner slow_cold --samples 30`` then passed every sample in
    8 min 13 s wall and 3786 CPU s for 31 runs, with sigmas of 0.688 and
    0.733 mV pp (0.690 and 0.733 with KLU in CI).
+
+   The first CI run with the default solver everywhere (commit 5eecd63)
+   took 1265 s, but the start-up bench stopped at ss, 1.08 V, 125 C with bcs
+   passives in ``signoff/hiprim_crossings.toml``: ``Timestep too small`` at
+   25.15 us at the hold node, where the bench's 200 ps RANGE edge restarts
+   the hold, so ``crossing_hold`` had no value there. The start-up bench is
+   the only macro bench that switches RANGE during the run. It keeps KLU,
+   and ``signoff sim signoff/hiprim_crossings.toml startup --corner
+   ss_hot_low`` then gave a hold of 8.019 us, as before. ``.ci/run`` on a
+   clean clone of commit c28a7fb then passed in 1646 s on 8 cores: hiprim
+   1395 s (spec 1249 s, faults 146 s), hiprim_crossings 196 s; the threshold
+   bench's 33 runs took 5984 CPU s, up to 203 s a run. Its figures were those
+   of the KLU runs to the digits the README shows, except the 2 MHz threshold
+   at fast_hot (20.17 against 20.13 mV pp), the split there (8.9 against
+   8.7 %) and the 2 MHz ramp-rate shift (1.26 against 1.11 %).
 
 Model
 -----

@@ -266,8 +266,12 @@ Review of the revised plan
      - serious
      - Runs stop as soon as the tone window ends after HOLD falls, and
        ``.ci/run`` prints each configuration's time and each bench's CPU
-       time. Coarse steps before the tone were tried and not kept.
+       time. Coarse steps before the tone were tried and not kept. The
+       transient benches use the default sparse solver, which took a fifth
+       of KLU's Newton iterations during the hold; the start-up bench, whose
+       RANGE edge stopped that solver at one crossing, keeps KLU.
      - CI's own wall time, printed by ``.ci/run``: 2460 s on 8 cores for
        commit 84d4ab4 and 2899 s for commit 2f72c48 with the model bench,
-       above the 30-minute aim and listed in ``signoff/pending``. The
-       threshold bench's 33 runs took 10432 and 11607 CPU seconds.
+       above the 30-minute aim. The threshold bench's 33 runs took 10432
+       and 11607 CPU seconds. With the default solver, commit c28a7fb took
+       1646 s, its threshold bench 5984 CPU seconds.

@@ -13,7 +13,7 @@ The rail reaches the filter through a 2 pF MIM coupler. The band-pass filter is 
 
 ## Results
 
-The macro's figures come from three kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell below gives the schematic figure, then the extracted-core figure, then the model's figure where the model makes one. The schematic figures are from `signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0`, with every block as a schematic. The drawn cells' schematics carry no estimated wire loads, and the other blocks' schematics do. The extracted-core figures are from `signoff run signoff/hiprim.toml` in CI (`.ci/run` on a clean clone of commit 165bc19, and the same figures again on commit 2f72c48, in 2899 s), where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics. The sign-off command labels such mixed runs "schematic" in its tables. The model's figures come from the model bench (`python3 -m model.bench`), which fits the Python model to block simulations with the drawn core extracted: at tt in the same CI run, and at slow_cold and fast_hot from `make model-corners` (`runs/model_corners.txt`). The bench names a deck under `benches/`. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum and its source.
+The macro's figures come from three kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell below gives the schematic figure, then the extracted-core figure, then the model's figure where the model makes one. The schematic figures are from `signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0`, with every block as a schematic. The drawn cells' schematics carry no estimated wire loads, and the other blocks' schematics do. The extracted-core figures are from `signoff run signoff/hiprim.toml` in CI (`.ci/run` on a clean clone of commit 165bc19, and the same figures again on commit 2f72c48, in 2899 s; The CI run of commit c28a7fb, with the transient benches on the default sparse solver, gave the same figures to the digits shown except the 2 MHz threshold at fast_hot (20.17 mV pp), the split at fast_hot (8.9 %) and the 2 MHz ramp-rate shift (1.26 %); the crossings moved by 0.02 mV pp at most.) where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics. The sign-off command labels such mixed runs "schematic" in its tables. The model's figures come from the model bench (`python3 -m model.bench`), which fits the Python model to block simulations with the drawn core extracted: at tt in the same CI run, and at slow_cold and fast_hot from `make model-corners` (`runs/model_corners.txt`). The bench names a deck under `benches/`. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum and its source.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The crossings that failed in the first cut are held by `signoff/hiprim_crossings
 
 The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the three GDS files. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap from the signal string, is caught by LVS and by the tap-ratio row.
 
-The model's threshold is predicted from block parameters and is not fitted to the threshold itself. The model bench's own transistor reading matches the threshold bench's extracted-core figures at each corner. Every configuration ends SIGNOFF PASS. The one open item, in `signoff/pending`, is CI's time: 2899 s on 8 cores against an aim of 30 minutes, most of it the threshold bench's 30 mismatch samples at slow_cold.
+The model's threshold is predicted from block parameters and is not fitted to the threshold itself. The model bench's own transistor reading matches the threshold bench's extracted-core figures at each corner. Every configuration ends SIGNOFF PASS. `signoff/pending` is empty. `.ci/run` on a clean clone of commit c28a7fb took 1646 s on 8 cores, within the aim of 30 minutes; its slowest bench is the threshold bench (33 runs, 5984 CPU s, up to 203 s a run).
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the VMON pin, so a triangle of 24 mV pp reads like a sine of about 19 mV pp.
 
