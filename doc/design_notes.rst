@@ -329,7 +329,10 @@ Solver in the transient benches
    bench's 33 runs took 5984 CPU s, up to 203 s a run. Its figures were those
    of the KLU runs to the digits the README shows, except the 2 MHz threshold
    at fast_hot (20.17 against 20.13 mV pp), the split there (8.9 against
-   8.7 %) and the 2 MHz ramp-rate shift (1.26 against 1.11 %).
+   8.7 %) and the 2 MHz ramp-rate shift (1.26 against 1.11 %). A second
+   run, on commit 703082d, passed in 1828 s (hiprim 1534 s, crossings 237 s;
+   threshold 6241 CPU s, start-up bench up to 306 s a run), above the aim, so
+   the time stays open.
 
 Model
 -----

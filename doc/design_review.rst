@@ -274,4 +274,5 @@ Review of the revised plan
        commit 84d4ab4 and 2899 s for commit 2f72c48 with the model bench,
        above the 30-minute aim. The threshold bench's 33 runs took 10432
        and 11607 CPU seconds. With the default solver, commit c28a7fb took
-       1646 s, its threshold bench 5984 CPU seconds.
+       1646 s, its threshold bench 5984 CPU seconds, and commit 703082d
+       1828 s, so the time stays in ``signoff/pending``.

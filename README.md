@@ -56,7 +56,7 @@ The crossings that failed in the first cut are held by `signoff/hiprim_crossings
 
 The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the three GDS files. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap from the signal string, is caught by LVS and by the tap-ratio row.
 
-The model's threshold is predicted from block parameters and is not fitted to the threshold itself. The model bench's own transistor reading matches the threshold bench's extracted-core figures at each corner. Every configuration ends SIGNOFF PASS. `signoff/pending` is empty. `.ci/run` on a clean clone of commit c28a7fb took 1646 s on 8 cores, within the aim of 30 minutes; its slowest bench is the threshold bench (33 runs, 5984 CPU s, up to 203 s a run).
+The model's threshold is predicted from block parameters and is not fitted to the threshold itself. The model bench's own transistor reading matches the threshold bench's extracted-core figures at each corner. Every configuration ends SIGNOFF PASS. The one open item, in `signoff/pending`, is CI's time: `.ci/run` on clean clones took 1646 s for commit c28a7fb and 1828 s for commit 703082d on 8 cores, against an aim of 30 minutes (1800 s); the slowest bench is the threshold bench (33 runs, 5984 and 6241 CPU s).
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the VMON pin, so a triangle of 24 mV pp reads like a sine of about 19 mV pp.
 
