@@ -10,14 +10,22 @@ VREG reg 0 PWL(0 {vmon*op_on} {ramp_s} {vmon}) AC 1
 * Count microseconds since the power-up hold ended
 * HELD counts the time HOLD has been asserted and SINCE the time after it
 * fell, so every kick and tone starts a set time after the hold at any corner.
-BHELD 0 held I = {1e6*(1-op_on)} * ((v(xdut.hold) > 0.5*v(vdd)) ? 1 : 0)
+* Each gate is a linear slope over 50 mV on its side of half VDD, not a
+* step: a step has no derivative for the Newton loop, and stopped a run
+* where a RANGE edge restarted the hold. Both are shut at 0 V, so the
+* operating point at the start leaves the counters at 0.
+BHELD 0 held I = {1e6*(1-op_on)} * min(max(20*(v(xdut.hold) - 0.5*v(vdd)), 0), 1)
 CHELD held 0 1
-BSINCE 0 since I = {1e6*(1-op_on)} * (((v(held) > 1) && (v(xdut.hold) < 0.5*v(vdd))) ? 1 : 0)
+BSINCE 0 since I = {1e6*(1-op_on)} * min(max(10*(v(held) - 1), 0), 1) * min(max(20*(0.5*v(vdd) - v(xdut.hold)), 0), 1)
 CSINCE since 0 1
 
 * Tone and half-sine kick in series with the regulator, set at the source
 * A ramped tone starts at tone_floor of its full amplitude and rises linearly.
-BTONE src reg V = {tone_mvpp*0.5e-3} * u(v(since)*1e-6-{tone_lead}) * ({tone_floor} + ({1-tone_floor})*min(max((v(since)*1e-6-{tone_lead})/{tone_ramp_s}, 0), 1)) * sin(2*pi*{tone_hz}*(v(since)*1e-6-{tone_lead}))
+* Its frequency (MHz) and amplitude (mV pp) are node voltages, so that a
+* bench can alter them while a run is stopped, once it has found the centre.
+VTONEF tone_f 0 {tone_hz*1e-6}
+VTONEA tone_a 0 {tone_mvpp}
+BTONE src reg V = v(tone_a)*0.5e-3 * u(v(since)*1e-6-{tone_lead}) * ({tone_floor} + ({1-tone_floor})*min(max((v(since)*1e-6-{tone_lead})/{tone_ramp_s}, 0), 1)) * sin(2e6*pi*v(tone_f)*(v(since)*1e-6-{tone_lead}))
 + + {kick_mv*1e-3} * sin(pi*min(max((v(since)*1e-6-{kick_lead})/{kick_w}, 0), 1))
 
 * Regulator output impedance and pin capacitance
