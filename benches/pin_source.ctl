@@ -8,5 +8,5 @@ let omega = 2*pi*$pin_hz
 let pin_gain = 1/sqrt((1 - omega^2*1e-9*100e-12)^2 + (omega*0.5*100e-12)^2)
 let source_mvpp = $pin_mvpp/pin_gain
 set source_mvpp = $&source_mvpp
-destroy all
+unlet omega pin_gain source_mvpp
 .endc

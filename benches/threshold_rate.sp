@@ -9,50 +9,39 @@ VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 .options method=gear reltol=1e-4
 .save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.hold) v(xdut.v1) v(since) v(held)
 
-* Ramp the 2 MHz range from 10 to 28 mV pp over 90 us and over 180 us
+* Ramp the 2 MHz range from 10 to 28 mV pp over 90 us and over 180 us, each
+* on a power-up of its own after a ring that finds the centre
 .control
 set num_threads=1
 set nominal = 2e6
 set start_lead = 4e-6
-.endc
-.include benches/ring_centre.ctl
-.control
-set pin_hz = $centre
 set pin_mvpp = 28
 set ramp_floor = 0.357
 set record = ramp_low.txt
 set meta = ramp_low.meta
 set ramp_len = 90e-6
 .endc
-.include benches/pin_source.ctl
-.include benches/ramp.ctl
+.include benches/ring_ramp.ctl
 .control
 set record = ramp_low_half.txt
 set meta = ramp_low_half.meta
 set ramp_len = 180e-6
 .endc
-.include benches/ramp.ctl
+.include benches/ring_ramp.ctl
 
 * Ramp the 20 MHz range over 20 us and over 40 us
 .control
 alterparam range_v=1
 set nominal = 20e6
-.endc
-.include benches/ring_centre.ctl
-.control
-set pin_hz = $centre
-set pin_mvpp = 28
-set ramp_floor = 0.357
 set record = ramp_high.txt
 set meta = ramp_high.meta
 set ramp_len = 20e-6
 .endc
-.include benches/pin_source.ctl
-.include benches/ramp.ctl
+.include benches/ring_ramp.ctl
 .control
 set record = ramp_high_half.txt
 set meta = ramp_high_half.meta
 set ramp_len = 40e-6
 .endc
-.include benches/ramp.ctl
+.include benches/ring_ramp.ctl
 .end

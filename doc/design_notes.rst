@@ -319,7 +319,7 @@ Solver in the transient benches
    The first CI run with the default solver everywhere (commit 5eecd63)
    took 1265 s, but the start-up bench stopped at ss, 1.08 V, 125 C with bcs
    passives in ``signoff/hiprim_crossings.toml``: ``Timestep too small`` at
-   25.15 us at the hold node, where the bench's 200 ps RANGE edge restarts
+   25.15 us at the hold node, where the bench's 200 ns RANGE edge restarts
    the hold, so ``crossing_hold`` had no value there. The start-up bench is
    the only macro bench that switches RANGE during the run. It keeps KLU,
    and ``signoff sim signoff/hiprim_crossings.toml startup --corner
@@ -333,6 +333,60 @@ Solver in the transient benches
    run, on commit 703082d, passed in 1828 s (hiprim 1534 s, crossings 237 s;
    threshold 6241 CPU s, start-up bench up to 306 s a run), above the aim, so
    the time stays open.
+
+Start-up bench on the default solver
+   The stop at 25.15 us came from the bench, not the macro. The fixture's
+   HELD and SINCE counters were gated by steps, ``v(xdut.hold) >
+   0.5*v(vdd) ? 1 : 0``, which give the Newton loop no derivative: when the
+   RANGE edge restarted the hold, the counters' currents flipped between
+   iterations as HOLD crossed half VDD. The deck written by ``signoff sim
+   signoff/hiprim_crossings.toml startup --corner ss_hot_low`` for commit
+   974f7b3, with KLU taken out, stopped there again (``ngspice -b`` on a
+   copy with the sign-off start-up file, not committed). With each gate a
+   linear slope 50 mV wide the same copy ran to 61 us, and
+   so did the commit's deck with two more nodes in the fixture (the tone's
+   frequency and amplitude, below), where the steps were kept: the failure
+   depends on the matrix order, so the gates were mended rather than
+   trusting that. A first cut centred each slope on half VDD, where the
+   operating point at 0 V sits, and the counters' open capacitors took
+   5e15 V there, so no kick or tone came; each slope now lies on its own
+   side of half VDD and is shut at 0 V. The start-up bench then runs on the default solver, with
+   the smooth gates, at tt, slow_cold, fast_hot and the three crossings
+   (``signoff sim signoff/hiprim.toml startup --corner CORNER`` and
+   ``signoff sim signoff/hiprim_crossings.toml startup --corner CORNER``),
+   in 22 to 29 s a run against up to 306 s with KLU. The hold, ready and
+   quiet figures are those of the KLU runs to the digits the README shows:
+   13.00, 16.89 and 10.27 us at tt, slow_cold and fast_hot, and 8.019,
+   20.902 and 20.882 us at the three crossings.
+
+Ring and ramp on one power-up
+   The threshold bench found each range's centre from a ring after a kick,
+   in one run, and ramped the tone at that centre in a second run, each
+   from 0 V through the hold. In the 20 MHz range the power-up and the hold
+   ran at the ramp's step limit of 1.6 ns, so the second power-up cost about
+   a fifth of the bench. The bench now does both on one power-up: the ring
+   is read while the run is stopped seven periods after the kick, the tone's
+   frequency and amplitude, which the fixture now takes from two node
+   voltages, are altered to the centre's values, and the run resumes with
+   the ramp starting 4 us after the ring, as the ring starts 4 us after the
+   hold. The reading's own guards (FLAG low and the comparator inputs still
+   within 1 mV in the last microsecond before the ramp) held in every run
+   made this way: tt, fast_hot, and slow_cold with its 30 samples.
+   At slow_cold a 12 us gap read the same as the 4 us gap (16.065 and
+   17.515 against 16.065 and 17.515 mV pp), so the kick leaves nothing that
+   the ramp sees.
+
+   The step limit must be set before the centre is known. A 30th of the
+   nominal period read 16.065 and 17.515 mV pp at slow_cold against 16.128
+   and 17.540 with a 30th of the centre's period (1.805 and 18.62 MHz there),
+   so the reading depends on the step by about 0.4 % in the 2 MHz range.
+   The bench takes a 32nd of the nominal period, which is finer than a 30th
+   of the centre's period for a centre up to 6.7 % above nominal (the
+   highest centre at the corners and crossings is 5.6 % above), and it ends
+   a run short, so that the reading refuses it, where the centre is higher
+   (``ngspice -b`` on copies of the slow_cold deck, not committed). The
+   threshold_rate bench runs ring and ramp on one power-up for each of its
+   four ramps.
 
 Model
 -----
