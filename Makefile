@@ -38,22 +38,15 @@ rules: layout
 	  $(PYTHON) rules/wide_metal.py build/layout/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
-# Every configuration under signoff/ at once, each timed, then each bench's run time
-# The configurations share the cores, so the main one's last long runs
-# overlap the others; each log is printed whole once all have ended.
+# Every configuration under signoff/, each timed, then each bench's CPU time
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 signoff:
-	@mkdir -p build/logs; pids=""; for config in $(CONFIGS); do \
-	  log=build/logs/$$(basename $$config .toml).log; \
-	  ( start=$$(date +%s); status=0; \
-	    echo "== signoff run $$config" > $$log; \
-	    signoff run $$config >> $$log 2>&1 || status=1; \
-	    echo "== $$config took $$(( $$(date +%s) - start )) s" >> $$log; \
-	    exit $$status ) & \
-	  pids="$$pids $$!"; \
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	$(PYTHON) scripts/bench_times.py || status=1; \
 	exit $$status
 

@@ -10,13 +10,9 @@ VREG reg 0 PWL(0 {vmon*op_on} {ramp_s} {vmon}) AC 1
 * Count microseconds since the power-up hold ended
 * HELD counts the time HOLD has been asserted and SINCE the time after it
 * fell, so every kick and tone starts a set time after the hold at any corner.
-* Each gate is a linear slope over 50 mV on its side of half VDD, not a
-* step: a step has no derivative for the Newton loop, and stopped a run
-* where a RANGE edge restarted the hold. Both are shut at 0 V, so the
-* operating point at the start leaves the counters at 0.
-BHELD 0 held I = {1e6*(1-op_on)} * min(max(20*(v(xdut.hold) - 0.5*v(vdd)), 0), 1)
+BHELD 0 held I = {1e6*(1-op_on)} * ((v(xdut.hold) > 0.5*v(vdd)) ? 1 : 0)
 CHELD held 0 1
-BSINCE 0 since I = {1e6*(1-op_on)} * min(max(10*(v(held) - 1), 0), 1) * min(max(20*(0.5*v(vdd) - v(xdut.hold)), 0), 1)
+BSINCE 0 since I = {1e6*(1-op_on)} * (((v(held) > 1) && (v(xdut.hold) < 0.5*v(vdd))) ? 1 : 0)
 CSINCE since 0 1
 
 * Tone and half-sine kick in series with the regulator, set at the source

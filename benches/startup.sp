@@ -3,8 +3,9 @@
 .include netlists/hiprim.spice
 
 VRNG rsrc 0 PWL(0 0 {ramp_s} {vdd} 25u {vdd} 25.2u 0 40u 0 40.2u {vdd})
-* The default sparse solver, as in the other transient benches
-.options method=gear reltol=1e-4
+* KLU: with the default sparse solver the 200 ps RANGE edge at 25 us stopped
+* the run at ss, 1.08 V, 125 C, bcs (timestep too small at the hold)
+.options method=gear reltol=1e-4 klu
 .save v(vdd) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.hold)
 
 .control

@@ -334,30 +334,27 @@ Solver in the transient benches
    threshold 6241 CPU s, start-up bench up to 306 s a run), above the aim, so
    the time stays open.
 
-Start-up bench on the default solver
-   The stop at 25.15 us came from the bench, not the macro. The fixture's
-   HELD and SINCE counters were gated by steps, ``v(xdut.hold) >
-   0.5*v(vdd) ? 1 : 0``, which give the Newton loop no derivative: when the
-   RANGE edge restarted the hold, the counters' currents flipped between
-   iterations as HOLD crossed half VDD. The deck written by ``signoff sim
-   signoff/hiprim_crossings.toml startup --corner ss_hot_low`` for commit
-   974f7b3, with KLU taken out, stopped there again (``ngspice -b`` on a
-   copy with the sign-off start-up file, not committed). With each gate a
-   linear slope 50 mV wide the same copy ran to 61 us, and
-   so did the commit's deck with two more nodes in the fixture (the tone's
-   frequency and amplitude, below), where the steps were kept: the failure
-   depends on the matrix order, so the gates were mended rather than
-   trusting that. A first cut centred each slope on half VDD, where the
+Start-up bench on the default solver (not kept)
+   The fixture's HELD and SINCE counters are gated by steps, ``v(xdut.hold)
+   > 0.5*v(vdd) ? 1 : 0``, which give the Newton loop no derivative, and the
+   stop at 25.15 us came where the RANGE edge restarts the hold. The deck
+   that ``signoff sim signoff/hiprim_crossings.toml startup --corner
+   ss_hot_low`` wrote for commit 974f7b3, with KLU taken out, stopped there
+   again; with each gate a linear slope over 50 mV it ran to 61 us
+   (``ngspice -b`` on copies with the sign-off start-up file, not
+   committed). A first cut centred each slope on half VDD, where the
    operating point at 0 V sits, and the counters' open capacitors took
-   5e15 V there, so no kick or tone came; each slope now lies on its own
-   side of half VDD and is shut at 0 V. The start-up bench then runs on the default solver, with
-   the smooth gates, at tt, slow_cold, fast_hot and the three crossings
-   (``signoff sim signoff/hiprim.toml startup --corner CORNER`` and
-   ``signoff sim signoff/hiprim_crossings.toml startup --corner CORNER``),
-   in 22 to 29 s a run against up to 306 s with KLU. The hold, ready and
-   quiet figures are those of the KLU runs to the digits the README shows:
-   13.00, 16.89 and 10.27 us at tt, slow_cold and fast_hot, and 8.019,
-   20.902 and 20.882 us at the three crossings.
+   5e15 V there, so no kick or tone came; the slopes were then put each on
+   its own side of half VDD. With the slopes and the default solver the
+   start-up bench passed at tt, slow_cold, fast_hot and ss, 1.08 V, 125 C
+   in 22 to 29 s a run (``signoff sim`` at each corner), against up to 306 s
+   with KLU, but the CI run of commit 76d30b7 stopped it at ff, 1.32 V,
+   -40 C in the same way, at 25.26 us. The slopes were not the cause, and
+   the failure moves with the matrix order: the same deck with two more
+   nodes in the fixture (the tone's frequency and amplitude, below) and the
+   steps had passed at ss, 1.08 V, 125 C. The start-up bench keeps KLU and
+   the counters keep their steps; why the default solver can't follow the
+   hold's restart was not found.
 
 Ring and ramp on one power-up
    The threshold bench found each range's centre from a ring after a kick,
@@ -385,8 +382,21 @@ Ring and ramp on one power-up
    highest centre at the corners and crossings is 5.6 % above), and it ends
    a run short, so that the reading refuses it, where the centre is higher
    (``ngspice -b`` on copies of the slow_cold deck, not committed). The
-   threshold_rate bench runs ring and ramp on one power-up for each of its
+   ramp-rate benches run ring and ramp on one power-up for each of their
    four ramps.
+
+Order of the sign-off runs
+   The sign-off command starts the runs in the order of the rows that need
+   them, the locked rows first, not in the order of the benches in the
+   configuration, as the run folders of the CI run of commit 76d30b7 show.
+   The ramp-rate bench, which only project rows need, started 1187 s into
+   the main configuration's spec check and ran alone for its last 270 s
+   (441 s in all). It is now two decks, one a range, which run side by
+   side. That CI run also ran the five configurations at once, to let the
+   crossings fill the idle cores at the end; the machine's cores were
+   already full, each threshold run took 200 to 240 s against 120 to 150 s
+   alone, and the whole run took 1881 s, so the configurations run one
+   after another again.
 
 Model
 -----

@@ -178,11 +178,11 @@ def main(folder=None):
     return 0 if len(readings) == 2 else 1
 
 
-def main_rate(folder=None):
+def main_rate(folder=None, bands=("low", "high")):
     """Compare each range's reading with one from a ramp at half the rate."""
     folder = folder or os.environ.get("SIGNOFF_DIR", ".")
     failed = False
-    for band in ("low", "high"):
+    for band in bands:
         full = read_band(folder, f"ramp_{band}", band)
         half = read_band(folder, f"ramp_{band}_half", band)
         if full is None or half is None:
@@ -198,5 +198,8 @@ def main_rate(folder=None):
 if __name__ == "__main__":
     arguments = sys.argv[1:]
     if arguments[:1] == ["--rate"]:
-        sys.exit(main_rate(arguments[1] if len(arguments) > 1 else None))
+        # --rate [low] [high] [FOLDER]: the ranges whose records the folder holds
+        bands = [word for word in arguments[1:] if word in ("low", "high")]
+        rest = [word for word in arguments[1:] if word not in ("low", "high")]
+        sys.exit(main_rate(rest[0] if rest else None, bands or ("low", "high")))
     sys.exit(main(arguments[0] if arguments else None))

@@ -12,8 +12,6 @@ def main(top="build/signoff"):
         return 1
 
     # Sum each bench's runs, from the deck's writing to the log's last line
-    # These are wall times: with the configurations sharing the cores, a
-    # run's time also holds the time it waited for a core.
     totals = {}
     for deck in runs:
         log = deck.with_name("run.log")
@@ -25,7 +23,7 @@ def main(top="build/signoff"):
         count, total, longest = totals.get((configuration, bench), (0, 0.0, 0.0))
         totals[(configuration, bench)] = (count + 1, total + seconds, max(longest, seconds))
 
-    print(f"{'configuration':24s} {'bench':18s} {'runs':>5s} {'run s':>8s} {'longest s':>10s}")
+    print(f"{'configuration':24s} {'bench':18s} {'runs':>5s} {'cpu s':>8s} {'longest s':>10s}")
     for (configuration, bench), (count, total, longest) in sorted(totals.items(), key=lambda item: -item[1][1]):
         print(f"{configuration:24s} {bench:18s} {count:5d} {total:8.0f} {longest:10.0f}")
     return 0

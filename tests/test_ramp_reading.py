@@ -134,6 +134,16 @@ def test_rate_without_the_half_rate_record_prints_no_shift(tmp_path, capsys):
     assert "rate_shift" not in capsys.readouterr().out
 
 
+def test_rate_for_one_range_reads_only_its_records(tmp_path, capsys):
+    write_record(tmp_path, "high", 18.0)
+    write_record(tmp_path, "high_half", 18.3)
+    assert ramp_reading.main_rate(str(tmp_path), ("high",)) == 0
+    printed = capsys.readouterr().out
+    assert "rate_shift_high_pct = " in printed
+    assert "low" not in printed
+    assert ramp_reading.main_rate(str(tmp_path), ("low",)) == 1
+
+
 def test_power_up_before_the_lead_in_is_left_out(tmp_path):
     record, meta = write_record(tmp_path, "low", 18.0, power_up=True)
     assert read_threshold(record, meta).threshold_mvpp == pytest.approx(18.0, rel=0.02)

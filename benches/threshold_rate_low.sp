@@ -1,4 +1,4 @@
-* HIPRIM threshold reading against the ramp rate
+* HIPRIM threshold reading against the ramp rate, 2 MHz range
 .include benches/fixture.inc
 .include netlists/hiprim.spice
 
@@ -9,8 +9,8 @@ VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 .options method=gear reltol=1e-4
 .save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.hold) v(xdut.v1) v(since) v(held)
 
-* Ramp the 2 MHz range from 10 to 28 mV pp over 90 us and over 180 us, each
-* on a power-up of its own after a ring that finds the centre
+* Ramp from 10 to 28 mV pp over 90 us and over 180 us, each on a power-up
+* of its own after a ring that finds the centre
 .control
 set num_threads=1
 set nominal = 2e6
@@ -26,22 +26,6 @@ set ramp_len = 90e-6
 set record = ramp_low_half.txt
 set meta = ramp_low_half.meta
 set ramp_len = 180e-6
-.endc
-.include benches/ring_ramp.ctl
-
-* Ramp the 20 MHz range over 20 us and over 40 us
-.control
-alterparam range_v=1
-set nominal = 20e6
-set record = ramp_high.txt
-set meta = ramp_high.meta
-set ramp_len = 20e-6
-.endc
-.include benches/ring_ramp.ctl
-.control
-set record = ramp_high_half.txt
-set meta = ramp_high_half.meta
-set ramp_len = 40e-6
 .endc
 .include benches/ring_ramp.ctl
 .end
