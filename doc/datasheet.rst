@@ -231,7 +231,7 @@ behavioural model of ``model/``, fitted to block simulations at each corner.
      - at most 3 mV pp at tt
      - not run
      - not run
-     - 0.53 / 0.53 / 0.83
+     - 0.51 / 0.51 / 0.80
      - model.error_mvpp, mV pp
 
    * - Input-referred noise, 2 MHz range (stretch)
@@ -278,24 +278,24 @@ behavioural model of ``model/``, fitted to block simulations at each corner.
 
    * - Threshold, 2 MHz range
      - 13 to 25 mV pp
-     - 15.60 / 15.60 / 19.69
-     - 15.88 / 15.88 / 20.13
+     - 15.54 / 15.54 / 19.68
+     - 15.83 / 15.83 / 20.11
      - 15.86 / 15.94 / 19.62
      - threshold.low_mvpp; model.predicted_low_mvpp, mV pp
 
    * - Threshold, 20 MHz range
      - 13 to 25 mV pp
-     - 15.46 / 15.46 / 17.93
-     - 15.93 / 15.93 / 18.46
+     - 15.45 / 15.45 / 17.92
+     - 15.91 / 15.91 / 18.45
      - 15.40 / 15.40 / 17.84
      - threshold.high_mvpp; model.predicted_high_mvpp, mV pp
 
    * - Split of the two ranges' thresholds
      - at most 10 %
-     - 0.9 / 0.9 / 9.4
-     - 0.3 / 0.3 / 8.7
+     - 0.6 / 0.6 / 9.4
+     - 0.5 / 0.5 / 8.8
      - no model figure
-     - threshold.range_split_pct, % (8.3 at slow_cold extracted)
+     - threshold.range_split_pct, % (8.6 at fast_hot and 8.8 at slow_cold extracted)
 
    * - FLAG edges after the first rise during the ramp
      - 0
@@ -306,17 +306,17 @@ behavioural model of ``model/``, fitted to block simulations at each corner.
 
    * - Reading moved by halving the ramp rate, 2 MHz range, tt
      - at most 2 %
-     - - / 1.28 / -
-     - - / 1.11 / -
+     - - / 1.18 / -
+     - - / 1.14 / -
      - no model figure
-     - threshold_rate.rate_shift_low_pct, %
+     - threshold_rate_low.rate_shift_low_pct, %
 
    * - Reading moved by halving the ramp rate, 20 MHz range, tt
      - at most 2 %
      - - / 1.40 / -
-     - - / 1.47 / -
+     - - / 1.46 / -
      - no model figure
-     - threshold_rate.rate_shift_high_pct, %
+     - threshold_rate_high.rate_shift_high_pct, %
 
    * - Hold after power-up
      - 7 to 22 us
@@ -348,8 +348,8 @@ behavioural model of ``model/``, fitted to block simulations at each corner.
 
 The threshold figures are readings of a slow amplitude ramp, taken at the
 first rise of FLAG. A steady tone sets FLAG slightly lower. Halving the ramp's
-rate lowers the reading by 1.1 to 1.5 % at tt (bench threshold_rate, drawn
-core extracted). In the 20 MHz range at tt, schematic netlists, a steady
+rate lowers the reading by 1.1 to 1.5 % at tt (benches threshold_rate_low
+and threshold_rate_high, drawn core extracted). In the 20 MHz range at tt, schematic netlists, a steady
 noiseless tone set FLAG at the reading less 0.5 mV pp and stayed low at the
 reading less 0.65 mV pp. Those runs used the false-flag deck's steady-run
 settings and are not kept under ``runs/``. The model predicts the steady-state threshold.
@@ -367,12 +367,12 @@ crossings`` (``runs/crossings.csv``).
      - Threshold, 20 MHz range
      - Hold after power-up
    * - ss, 1.08 V, 125 C, bcs passives
-     - 20.63 mV pp (extracted)
-     - 19.83 mV pp (extracted)
+     - 20.55 mV pp (extracted)
+     - 19.81 mV pp (extracted)
      - 8.02 us (extracted)
    * - ff, 1.08 V, 125 C, wcs passives
-     - 23.95 mV pp (extracted)
-     - 23.65 mV pp (extracted)
+     - 23.75 mV pp (extracted)
+     - 23.57 mV pp (extracted)
      - 20.90 us (extracted)
    * - ff, 1.32 V, -40 C, wcs passives
      - 15.34 mV pp (schematic)
@@ -487,11 +487,12 @@ of more false flags.
 Plots
 -----
 
-The plots are drawn by ``make datasheet-plots LABEL="CI run of commit
-165bc19"`` (``scripts/plot_datasheet.py``) from the folder that ``signoff run
-signoff/hiprim.toml`` left in ``build/signoff/hiprim`` in the CI run of
-commit 165bc19, and from ``runs/crossings.csv``. Each names its run in its
-caption.
+The plots are drawn by ``scripts/plot_datasheet.py`` with the label "CI run
+of commit 7af8b73", as ``make datasheet-plots`` draws them, from the folder
+that ``signoff run signoff/hiprim.toml`` left in ``build/signoff/hiprim`` in
+the CI run of commit 7af8b73, and from ``runs/crossings.csv``, whose
+threshold runs predate the ring and ramp on one power-up. Each names its run
+in its caption.
 
 .. figure:: datasheet/filter_response.png
 
@@ -537,10 +538,10 @@ Sources of the figures
      - Command
      - Netlists
    * - Schematic
-     - ``signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0``
+     - ``signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0``; for the threshold and ramp-rate benches, on commit 7af8b73
      - every block as a schematic with estimated wire loads
    * - Extracted
-     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on clean clones of commits 165bc19 and 2f72c48, which gave the same figures; commit c28a7fb, with the transient benches on the default solver, gave them again except the 2 MHz threshold at fast_hot (20.17 mV pp), the split at fast_hot (8.9 %) and the 2 MHz ramp-rate shift (1.26 %)
+     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on a clean clone of commit 7af8b73 for the threshold, split, ramp-rate and model-error figures and the crossings' thresholds, with the ring and the ramp on one power-up; the other figures are those of the clean-clone runs of commits 165bc19, 2f72c48 and c28a7fb, which 7af8b73 gave again to the digits shown
      - drawn core extracted, other blocks as schematics
    * - Model at tt
      - the model bench, ``python3 -m model.bench``, in the same CI run

@@ -398,6 +398,18 @@ Order of the sign-off runs
    alone, and the whole run took 1881 s, so the configurations run one
    after another again.
 
+   ``.ci/run`` on a clean clone of commit 7af8b73, with the ring and ramp on
+   one power-up, the ramp-rate bench split, the start-up bench on KLU and
+   the configurations one after another, passed in 1324 s on 8 cores:
+   hiprim 1078 s (spec 936 s, faults 141 s), hiprim_crossings 204 s, every
+   configuration SIGNOFF PASS. The threshold bench's 33 runs took 4450 s
+   added up (6241 s in the CI run of commit 703082d), up to 154 s a run,
+   and the two ramp-rate decks 229 and 75 s. Its readings at tt, slow_cold
+   and fast_hot were 15.83 and 15.91, 16.04 and 17.50, and 20.11 and 18.45
+   mV pp (15.88 and 15.93, 16.14 and 17.54, 20.17 and 18.46 before), the
+   split at slow_cold 8.8 % (8.3 %), the sigmas 0.688 and 0.731 mV pp, and
+   the ramp-rate shifts 1.14 and 1.46 %.
+
 Model
 -----
 

@@ -186,8 +186,9 @@ Review of the first cut
      - serious
      - Each deselected plate is tied to its own node by a switch in the
        20 MHz range and to VSS in the 2 MHz range. The bleeds are gone.
-     - project rows threshold_rate_low and threshold_rate_high (bench
-       threshold_rate at tt), and ``make steady-tones``.
+     - project rows threshold_rate_low and threshold_rate_high (benches
+       threshold_rate_low and threshold_rate_high at tt), and ``make
+       steady-tones``.
    * - P3
      - HOLD ended at 20.8 us at the ff crossings, after the benches' fixed
        kick and tone start of 20 us.
@@ -269,10 +270,13 @@ Review of the revised plan
        time. Coarse steps before the tone were tried and not kept. The
        transient benches use the default sparse solver, which took a fifth
        of KLU's Newton iterations during the hold; the start-up bench, whose
-       RANGE edge stopped that solver at one crossing, keeps KLU.
+       RANGE edge stopped that solver at two crossings, keeps KLU. The
+       threshold benches find the centre and ramp the tone on one
+       power-up, and the ramp-rate bench is split by range so that its runs
+       do not end the main configuration alone.
      - CI's own wall time, printed by ``.ci/run``: 2460 s on 8 cores for
        commit 84d4ab4 and 2899 s for commit 2f72c48 with the model bench,
        above the 30-minute aim. The threshold bench's 33 runs took 10432
        and 11607 CPU seconds. With the default solver, commit c28a7fb took
-       1646 s, its threshold bench 5984 CPU seconds, and commit 703082d
-       1828 s, so the time stays in ``signoff/pending``.
+       1646 s and commit 703082d 1828 s. With one power-up a range, commit
+       7af8b73 took 1324 s, its threshold bench 4450 s of runs added up.

@@ -13,7 +13,7 @@ The rail reaches the filter through a 2 pF MIM coupler. The band-pass filter is 
 
 ## Results
 
-The macro's figures come from three kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell below gives the schematic figure, then the extracted-core figure, then the model's figure where the model makes one. The schematic figures are from `signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0`, with every block as a schematic. The drawn cells' schematics carry no estimated wire loads, and the other blocks' schematics do. The extracted-core figures are from `signoff run signoff/hiprim.toml` in CI (`.ci/run` on a clean clone of commit 165bc19, and the same figures again on commit 2f72c48, in 2899 s; The CI run of commit c28a7fb, with the transient benches on the default sparse solver, gave the same figures to the digits shown except the 2 MHz threshold at fast_hot (20.17 mV pp), the split at fast_hot (8.9 %) and the 2 MHz ramp-rate shift (1.26 %); the crossings moved by 0.02 mV pp at most.) where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics. The sign-off command labels such mixed runs "schematic" in its tables. The model's figures come from the model bench (`python3 -m model.bench`), which fits the Python model to block simulations with the drawn core extracted: at tt in the same CI run, and at slow_cold and fast_hot from `make model-corners` (`runs/model_corners.txt`). The bench names a deck under `benches/`. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum and its source.
+The macro's figures come from three kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell below gives the schematic figure, then the extracted-core figure, then the model's figure where the model makes one. The schematic figures are from `signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0`, with every block as a schematic; those of the threshold and ramp-rate benches were run again on commit 7af8b73. The drawn cells' schematics carry no estimated wire loads, and the other blocks' schematics do. The extracted-core figures are from `signoff run signoff/hiprim.toml` in CI (`.ci/run` on a clean clone of commit 7af8b73, in 1324 s, where the threshold benches find the centre and ramp the tone on one power-up; its threshold, split, ramp-rate and model-error figures and the crossings' thresholds are new, and every other figure is the one that the CI runs of commits 165bc19, 2f72c48 and c28a7fb gave, to the digits shown) where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics. The sign-off command labels such mixed runs "schematic" in its tables. The model's figures come from the model bench (`python3 -m model.bench`), which fits the Python model to block simulations with the drawn core extracted: at tt in the same CI run, and at slow_cold and fast_hot from `make model-corners` (`runs/model_corners.txt`). The bench names a deck under `benches/`. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum and its source.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The macro's figures come from three kinds of run at the corners tt (1.2 V, 27 C)
 | filter Q, 2 MHz and 20 MHz ranges | at least 1.5 | 2.59, 2.61 / the same / 2.46, 2.60 | 2.67, 2.54 / the same / 2.57, 2.48 | 2.28, 2.45 / the same / 2.16, 2.44 | ac; model |
 | 5: threshold sigma, 30 samples, 2 MHz and 20 MHz ranges | at most 2 mV pp (stretch 1) | | not run / 0.69 and 0.73 mV pp | | threshold |
 | 6: supply current, IBIAS included | at most 500 uA | 301.3 / 301.2 uA | | | supply |
-| 7: model against transistors, larger of the two ranges | at most 3 mV pp | 0.53 mV pp | 0.83 mV pp | 0.62 mV pp | model |
+| 7: model against transistors, larger of the two ranges | at most 3 mV pp | 0.51 mV pp | 0.80 mV pp | 0.62 mV pp | model |
 | stretch: input-referred noise, 2 MHz and 20 MHz ranges | at most 300 uV rms | 103 and 240 / 104 and 239 / 106 and 237 uV | 92 and 220 / 92 and 219 / 93 and 218 uV | 126 and 279 / 127 and 279 / 131 and 277 uV | noise; model |
 | ring-down ten periods after a kick, 2 MHz and 20 MHz | at most 0.1 | 0.0012 and 0.0009 / 0.0011 and 0.0009 | 0.0015 and 0.0007 in both | 0.0005 and 0.0013 in both | ring |
 | start-up with RANGE edges: FLAG stays low | at least 60 us | 61 / 61 us (run length) | 61 / 61 us | 61 / 61 us | startup |
@@ -38,15 +38,15 @@ The project's own rows hold at every corner in both kinds of run:
 
 | Project row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| threshold, 2 MHz range | 13 to 25 mV pp | 15.60 / 15.88 / 15.94 | 15.85 / 16.14 / 15.86 | 19.69 / 20.13 / 19.62 | threshold; model |
-| threshold, 20 MHz range | 13 to 25 mV pp | 15.46 / 15.93 / 15.40 | 17.02 / 17.54 / 16.71 | 17.93 / 18.46 / 17.84 | threshold; model |
-| split of the two ranges' thresholds | at most 10 % | 0.9 / 0.3 % | 7.1 / 8.3 % | 9.4 / 8.7 % | threshold |
+| threshold, 2 MHz range | 13 to 25 mV pp | 15.54 / 15.83 / 15.94 | 15.81 / 16.04 / 15.86 | 19.68 / 20.11 / 19.62 | threshold; model |
+| threshold, 20 MHz range | 13 to 25 mV pp | 15.45 / 15.91 / 15.40 | 16.99 / 17.50 / 16.71 | 17.92 / 18.45 / 17.84 | threshold; model |
+| split of the two ranges' thresholds | at most 10 % | 0.6 / 0.5 % | 7.2 / 8.8 % | 9.4 / 8.6 % | threshold |
 | FLAG edges after the first rise during the ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 | threshold |
-| reading moved by halving the ramp rate, 2 MHz and 20 MHz | at most 2 % | 1.28 and 1.40 / 1.11 and 1.47 % | | | threshold_rate |
+| reading moved by halving the ramp rate, 2 MHz and 20 MHz | at most 2 % | 1.18 and 1.40 / 1.14 and 1.46 % | | | threshold_rate_low, threshold_rate_high |
 | hold after power-up | 7 to 22 us | 13.0 / 13.0 us | 16.9 / 16.9 us | 10.3 / 10.3 us | startup |
 | FLAG stays low on a 100 us supply ramp | at least 140 us | 140.5 us (run length) in both | the same | the same | startup_slow |
 
-The crossings that failed in the first cut are held by `signoff/hiprim_crossings.toml`, run in CI with the drawn core extracted: the hold ends after 8.0 us at ss, 1.08 V, 125 C (bcs), 20.9 us at ff, 1.08 V, 125 C and 20.9 us at ff, 1.32 V, -40 C (wcs). The 20 MHz flag sets in 0.354 and 0.197 us at the two ff crossings. The threshold reads 20.6 and 19.8 mV pp at ss, 1.08 V, 125 C and 23.9 and 23.7 mV pp at ff, 1.08 V, 125 C. Every crossing, with IBIAS at 0.9, 1.1 and 0 times as well, is in `runs/crossings.csv` (`make crossings`, schematic netlists).
+The crossings that failed in the first cut are held by `signoff/hiprim_crossings.toml`, run in CI with the drawn core extracted: the hold ends after 8.0 us at ss, 1.08 V, 125 C (bcs), 20.9 us at ff, 1.08 V, 125 C and 20.9 us at ff, 1.32 V, -40 C (wcs). The 20 MHz flag sets in 0.354 and 0.197 us at the two ff crossings. The threshold reads 20.6 and 19.8 mV pp at ss, 1.08 V, 125 C and 23.8 and 23.6 mV pp at ff, 1.08 V, 125 C. Every crossing, with IBIAS at 0.9, 1.1 and 0 times as well, is in `runs/crossings.csv` (`make crossings`, schematic netlists).
 
 | Drawn cell | Size | DRC | LVS | Row on the cell, extracted (tt, slow_cold, fast_hot) |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ The crossings that failed in the first cut are held by `signoff/hiprim_crossings
 
 The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the three GDS files. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap from the signal string, is caught by LVS and by the tap-ratio row.
 
-The model's threshold is predicted from block parameters and is not fitted to the threshold itself. The model bench's own transistor reading matches the threshold bench's extracted-core figures at each corner. Every configuration ends SIGNOFF PASS. The one open item, in `signoff/pending`, is CI's time: `.ci/run` on clean clones took 1646 s for commit c28a7fb and 1828 s for commit 703082d on 8 cores, against an aim of 30 minutes (1800 s); the slowest bench is the threshold bench (33 runs, 5984 and 6241 CPU s).
+The model's threshold is predicted from block parameters and is not fitted to the threshold itself. The model bench's own transistor reading matches the threshold bench's extracted-core figures at each corner. Every configuration ends SIGNOFF PASS, and `signoff/pending` is empty. `.ci/run` on a clean clone of commit 7af8b73 took 1324 s on 8 cores, against an aim of 30 minutes; the slowest bench is the threshold bench (33 runs, 4450 s of runs added up, up to 154 s a run).
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the VMON pin, so a triangle of 24 mV pp reads like a sine of about 19 mV pp.
 
@@ -95,7 +95,7 @@ Run the tests: the Python tests, the drawn cells and their rule checks, then eve
 
     make test
 
-Both commands first install the Python packages they need (`requirements.txt`) with pip. The longer records are make targets whose results, failures included, are committed under `runs/`:
+Both commands first install the Python packages they need (`requirements.txt`) with pip. The longer records are make targets whose results, failures included, are committed under `runs/`. `runs/model_corners.txt` was written again on commit 7af8b73; the crossings, steady-tone and false-flag records were written before the threshold benches moved the ring and the ramp onto one power-up (commit 9b9fd44), and were not run again:
 
 | Command | Record |
 |---|---|
