@@ -360,8 +360,9 @@ Ring and ramp on one power-up
    The threshold bench found each range's centre from a ring after a kick,
    in one run, and ramped the tone at that centre in a second run, each
    from 0 V through the hold. In the 20 MHz range the power-up and the hold
-   ran at the ramp's step limit of 1.6 ns, so the second power-up cost about
-   a fifth of the bench. The bench now does both on one power-up: the ring
+   ran at the ramp's step limit of 1.6 ns. The bench now does both on one
+   power-up, and its tt deck took 136 s against 157 s (``ngspice -b`` with
+   ``rusage`` on copies of the decks, the two run side by side): the ring
    is read while the run is stopped seven periods after the kick, the tone's
    frequency and amplitude, which the fixture now takes from two node
    voltages, are altered to the centre's values, and the run resumes with
@@ -409,6 +410,10 @@ Order of the sign-off runs
    mV pp (15.88 and 15.93, 16.14 and 17.54, 20.17 and 18.46 before), the
    split at slow_cold 8.8 % (8.3 %), the sigmas 0.688 and 0.731 mV pp, and
    the ramp-rate shifts 1.14 and 1.46 %.
+   A second clean-clone run, on commit cc7f1fd, which changed only the docs,
+   the datasheet's plots, ``runs/model_corners.txt`` and ``signoff/pending``
+   after 7af8b73, passed in 1353 s (hiprim 1108 s, hiprim_crossings 206 s),
+   every configuration SIGNOFF PASS.
 
 Model
 -----

@@ -279,4 +279,5 @@ Review of the revised plan
        above the 30-minute aim. The threshold bench's 33 runs took 10432
        and 11607 CPU seconds. With the default solver, commit c28a7fb took
        1646 s and commit 703082d 1828 s. With one power-up a range, commit
-       7af8b73 took 1324 s, its threshold bench 4450 s of runs added up.
+       7af8b73 took 1324 s, its threshold bench 4450 s of runs added up,
+       and commit cc7f1fd 1353 s.

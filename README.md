@@ -56,7 +56,7 @@ The crossings that failed in the first cut are held by `signoff/hiprim_crossings
 
 The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the three GDS files. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap from the signal string, is caught by LVS and by the tap-ratio row.
 
-The model's threshold is predicted from block parameters and is not fitted to the threshold itself. The model bench's own transistor reading matches the threshold bench's extracted-core figures at each corner. Every configuration ends SIGNOFF PASS, and `signoff/pending` is empty. `.ci/run` on a clean clone of commit 7af8b73 took 1324 s on 8 cores, against an aim of 30 minutes; the slowest bench is the threshold bench (33 runs, 4450 s of runs added up, up to 154 s a run).
+The model's threshold is predicted from block parameters and is not fitted to the threshold itself. The model bench's own transistor reading matches the threshold bench's extracted-core figures at each corner. Every configuration ends SIGNOFF PASS, and `signoff/pending` is empty. `.ci/run` on clean clones took 1324 s for commit 7af8b73 and 1353 s for commit cc7f1fd on 8 cores, against an aim of 30 minutes; the slowest bench is the threshold bench (33 runs, 4450 s of runs added up, up to 154 s a run).
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the VMON pin, so a triangle of 24 mV pp reads like a sine of about 19 mV pp.
 
