@@ -1,13 +1,5 @@
 * HIPRIM threshold from slow amplitude ramps
-.include benches/fixture.inc
-.include netlists/hiprim.spice
-
-.param range_v=0
-VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
-* The default sparse solver: the run starts from 0 V, and KLU took about five
-* times the Newton iterations per step while the hold ran
-.options method=gear reltol=1e-4
-.save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.hold) v(xdut.v1) v(since) v(held)
+.include benches/ramp_deck.inc
 
 * Find the 2 MHz centre, then ramp from 10 to 28 mV pp over 90 us at it
 .control
