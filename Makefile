@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 4
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: setup demo test pytest layout rules signoff crossings steady-tones false-flags model-corners datasheet-plots clean
+.PHONY: setup demo test pytest layout rules signoff crossings drift steady-tones two-tone vdd-tone false-flags model-corners datasheet-plots clean
 
 # Install the Python packages the model, the reading and the plots import
 setup:
@@ -50,19 +50,44 @@ signoff:
 	$(PYTHON) scripts/bench_times.py || status=1; \
 	exit $$status
 
-# Crossings of the corners and IBIAS, outside CI: runs/crossings.csv
-crossings:
-	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+# Records outside CI: each runs a configuration under signoff/records and keeps
+# its rows and figures under runs/, failures included
+define record
+	@mkdir -p runs build; status=0; \
+	signoff run signoff/records/$(1).toml 2>&1 | tee build/$(1).log; \
+	[ "$$(tail -n 1 build/$(1).log)" = "SIGNOFF PASS" ] || status=1; \
+	$(PYTHON) scripts/record_figures.py build/signoff/hiprim_$(1)_record runs/$(1).csv \
+	  --command "make $(1) (signoff run signoff/records/$(1).toml)" --verdict "$$(tail -n 1 build/$(1).log)" || status=1
+endef
+
+# Crossings of process, supply, temperature, passives and IBIAS: runs/crossings.{md,csv}
+crossings: layout
+	$(call record,crossings); exit $$status
+
+# Threshold drift against each process's 27 C and 1.2 V: runs/drift.{md,csv,txt}
+drift: layout
+	$(call record,drift); \
+	$(PYTHON) scripts/drift_record.py build/signoff/hiprim_drift_record runs/drift.txt \
+	  --command "make drift (signoff run signoff/records/drift.toml)" || status=1; exit $$status
 
 # Steady tones 5 % around the tt threshold for 100 us: runs/steady_tones.csv
 steady-tones:
-	$(PYTHON) scripts/crossings.py --steady --jobs $(JOBS)
+	$(PYTHON) scripts/steady_tones.py --jobs $(JOBS)
+
+# Tone at the centre beside a 60 mV pp interferer at a tenth and ten times the centre: runs/two_tone.csv
+two-tone:
+	$(PYTHON) scripts/steady_tones.py --two-tone --jobs $(JOBS)
+
+# Tone on VDD at each centre with VMON quiet: runs/vdd_tone.csv
+vdd-tone:
+	$(PYTHON) scripts/steady_tones.py --vdd-tone --jobs $(JOBS)
 
 # Seeded transistor runs near the 20 MHz threshold beside the model's prediction: runs/false_flags*.{csv,txt}
-# The mismatch sigmas are the threshold sigma rows at slow_cold, extracted core.
+# The mismatch sigmas are the threshold sigma rows at slow_cold of the last
+# signoff run of signoff/hiprim.toml (make signoff), drawn core extracted.
 false-flags:
 	$(PYTHON) scripts/false_flags.py --jobs $(JOBS); status=$$?; \
-	$(PYTHON) scripts/false_flag_record.py --sigma-low-mvpp 0.690 --sigma-high-mvpp 0.733 || status=1; \
+	$(PYTHON) scripts/false_flag_record.py --sigmas build/signoff/hiprim/spec/values.csv || status=1; \
 	exit $$status
 
 # Model bench at the two extreme corners, outside CI: runs/model_corners.txt

@@ -31,6 +31,18 @@ alterparam tone_mvpp = 0
 alterparam tone_lead = $ramp_lead
 alterparam tone_ramp_s = $ramp_len
 alterparam tone_floor = $ramp_floor
+
+* Fall after the ramp at twice its rate, where the deck asks for the release
+alterparam tone_fall = 0
+let fall_stop_us = stop_us
+if $?release_floor
+  let fall_s = $ramp_len*(1 - $release_floor)/(1 - $ramp_floor)/2
+  let fall_stop_us = stop_us + fall_s*1e6
+  alterparam tone_fall = 1
+  alterparam tone_fall_s = $&fall_s
+  alterparam tone_fall_floor = $release_floor
+end
+set fall_stop_us = $&fall_stop_us
 reset
 stop when v(since) > $ring_us
 tran $step_max 300e-6 0 $step_max
@@ -45,8 +57,6 @@ set pin_hz = $centre
 .control
 
 * Set the tone to the centre and the pin amplitude, and run the ramp
-* A centre too far above nominal for the step limit is not ramped: the run
-* ends short, and the record's end of 0 makes the reading refuse it.
 alter vtonef dc = $centre_mhz
 alter vtonea dc = $source_mvpp
 stop when v(since) > $stop_us
@@ -54,9 +64,31 @@ let step_ok = step_max le 1/(30*$centre)
 if step_ok
   resume
 else
-  echo "centre $centre_mhz MHz: the step limit is coarser than a 30th of its period"
+
+  * Run again from power-up with a step limit of a 32nd of the centre's period
+  * A centre more than 6.7 % above nominal would be ramped on too coarse a
+  * step. The second pass repeats the kick, so the ring and ramp keep their times.
+  echo "centre $centre_mhz MHz: the step limit is coarser than a 30th of its period, ramping again on a finer step"
+  let step_max = 1/(32*$centre)
+  set step_max = $&step_max
+  alterparam tone_hz = $centre
+  alterparam tone_mvpp = $source_mvpp
+  reset
+  delete all
+  stop when v(since) > $stop_us
+  tran $step_max 300e-6 0 $step_max
 end
 delete all
+
+* Run on until FLAG falls, or the fall ends
+if $?release_floor
+  let flag_low = 0.3*vecmax(v(vdd))
+  set flag_low = $&flag_low
+  stop when v(flag) < $flag_low
+  stop when v(since) > $fall_stop_us
+  resume
+  delete all
+end
 set ring_lead = $start_lead
 set start_lead = $ramp_lead
 .endc

@@ -2,6 +2,7 @@
 .include benches/ramp_deck.inc
 
 * Find the 2 MHz centre, then ramp from 10 to 28 mV pp over 90 us at it
+* After the ramp the tone falls at twice its rate until FLAG releases.
 .control
 set num_threads=1
 set nominal = 2e6
@@ -11,6 +12,7 @@ set meta = ramp_low.meta
 set ramp_len = 90e-6
 set pin_mvpp = 28
 set ramp_floor = 0.357
+set release_floor = 0.2
 .endc
 .include benches/ring_ramp.ctl
 

@@ -415,6 +415,140 @@ Order of the sign-off runs
    after 7af8b73, passed in 1353 s (hiprim 1108 s, hiprim_crossings 206 s),
    every configuration SIGNOFF PASS.
 
+Threshold over temperature
+--------------------------
+
+The figures in this section come from the block benches at tt, -40, 27 and
+125 C and at the corners that ``benches/blocks/run`` knows, run on copies of
+the netlists outside the project, and from ``signoff sim`` with the drawn
+cells extracted where a macro bench is named. The landed macro read 14.1,
+15.5 and 19.6 mV pp at tt and -40, 27 and 125 C in the 2 MHz range, and its
+model bench put the fall of the chain's gain hot, 19 % from 27 to 125 C, about
+half in the filter and half in the two gain stages.
+
+Filter damping from output conductance (attempt 1)
+   The filter's centre gain fell from 4.12 to 3.68 (2 MHz range) and from
+   3.92 to 3.62 (20 MHz range) between 27 and 125 C, and every OTA's Gm fell
+   about 10 %, while the damping at V1 was mostly output conductance, which
+   stays flat. In the five-transistor OTA that conductance is the NMOS
+   pair's drain conductance (12.9 uS against 1.5 uS for the PMOS load in
+   GIN), so Gm/go is the pair's own gm/gds, 15 to 17, whatever the
+   degeneration. Longer devices (GIN 2/2 um, the others 1.5/1 um) raised
+   the gain to 4.83, but the 125 C ratio stayed 0.886 and the 20 MHz centre
+   moved out of place. A pair of 4 um reached only a Gm/go of 27. Range
+   switches four times wider changed nothing.
+
+Self-cascoded OTA pairs (attempt 2)
+   A wide short device stacked on each pair device, both on the input,
+   raised Gm/go to 55 to 58 with no bias of its own. The cascoded pair and a
+   longer mirror added about 5 degrees of lag an OTA at 20 MHz, which raised
+   the 20 MHz Q to 5.9 to 8.6 in the first variants. With the lag cancelled
+   by a larger Rz, the best variant of this kind held the 2 MHz gain within
+   0 and -3.5 % from -40 to 125 C, but its 20 MHz Q left 2.1 to 2.7 at
+   slow_cold (2.08) and fast_hot (2.92 at 27 C), its gain fell to 3.4 to 3.6,
+   and its tails kept only 10 mV above saturation at slow_cold.
+
+Integrators apart from the damping (kept)
+   The integrators GM1 and GM2 now use a faster finger (top device
+   6/0.2 um, load 1/0.35 um, Gm/go about 24, lag about 1.5 degrees at
+   20 MHz), while GIN and GQ keep the high Gm/go. Shorter, wider tails
+   (12/6 um a finger, the same area) give back the headroom, 44 to 55 mV at
+   slow_cold. What is left of the flat damping is taken up by an rhigh in
+   parallel with GIN's degeneration, a quarter of its conductance, whose
+   fall hot keeps Gin from falling faster than the damping. The centre gain
+   is 4.34 and 4.31 at tt and moves by -2.3 and -2.0 % (2 MHz) and -3.6 and
+   -1.2 % (20 MHz) at -40 and 125 C, against +6.2 and -10.5 % and +3.0 and
+   -7.7 % before. Q stays within 2.14 to 2.69 at every corner of the block
+   runner. The rhigh brings about plus or minus 4 % of its process spread
+   into the filter's gain at the bcs and wcs passives, which the window rows
+   at those corners carry. The filter draws 92.8 uA at tt (79.5 before).
+
+Gain stage degeneration
+   The stage's gain fell 5.7 % from 27 to 125 C, all of it in its
+   transconductance, because the pair's 1/gm was about as large as the
+   rppd degeneration. Making the gain a pure resistor ratio would have
+   needed about four times the degeneration, which costs the 230 MHz of
+   gain-bandwidth, or three to four times the pair current, which the
+   180 uA share does not have. A wider pair, a longer mirror, more tail
+   units and twice the degeneration each left the stage within +2.1 to
+   -3.5 % at best. The kept stage splits the degeneration into two rppd
+   halves around an rhigh core of 2.35 kohm, whose fall hot matches the rise
+   of 1/gm, and holds each stage within -0.8 and +0.3 % of its 27 C gain
+   from -40 to 125 C at tt. A 15 % shift of rhigh against rppd moves each
+   stage's gain by about 3 %.
+
+Signal on VBP at the replica gate
+   Both stages' 2 Mohm gate resistors return to VBP, and about 7.5 % of the
+   gate signal reached VBP at 2 MHz and, through it, the replica device's
+   gate, so the response rose 4 % from 1 to 6 MHz and sagged at bcs and hot.
+   The replica gate now takes VBP through 0.55 Mohm of rhigh and 0.6 pF
+   (VBP_R), which the hold shorts to VBP, so that VBP_R starts each hold
+   release at VBP. Without that short, VBP_R trailed VBP by 0.85 to 1.2 mV
+   at the hold's end.
+
+Comparator operating point in the model bench
+   With the new chain, the model bench's comparator deck at tt found an
+   operating point at full supply with the comparator's mirror off at an
+   input level of 0.578 V, and FLAG never rose in its sweep, while levels of
+   0.56 and 0.59 V worked. The deck now ramps its supply from 0.
+
+Threshold drift with the flattened chain (attempt 3)
+   With the filter and gain stages above, the model bench at tt and 1.2 V
+   (``make drift``, drawn core extracted) puts the chain's gain within
+   -2.7 and +1.0 % of its 27 C value, and the threshold bench reads 15.76
+   and 15.18 mV pp at -40 and 125 C with 1.32 V against 15.32 at 27 C and
+   1.2 V in the 2 MHz range. The tap's fall hot and the detector's rising n UT still nearly
+   cancel (-10.2 and +10.9 log percent at 125 C, 20 MHz range). At 1.08 V the
+   threshold reads 11 to 22 % above its process's 27 C, 1.2 V value at three
+   of the twelve cases: 1.110 and 1.121 at tt and 125 C, 1.165 at ss and
+   -40 C, and 1.188 and 1.218 at ff and 125 C (``runs/drift.txt``). At tt
+   and 27 C the model bench gives the cause: from 1.2 to 1.08 V the filter's
+   gain falls 2.3 %, each gain stage's 2.5 % and the tap offset 2.6 %, and
+   the threshold rises 5.7 %.
+
+Cascoded bias sinks (attempt 4, not kept)
+   The NMOS sinks of IB_G1, IB_G2 and IB_DET moved by plus or minus 2.1 %
+   from 1.08 to 1.32 V, which moves the tap offset with the detector
+   current. Each sink and the diode got a wide 1 um device stacked on it,
+   gate on the diode, and the sinks then moved by plus or minus 0.7 %. The
+   tap moved by plus or minus 1.1 % instead of 2.4 %, but each gain stage
+   still moved by plus or minus 2 %, so the threshold moved from 15.75 to
+   14.25 mV pp between 1.08 and 1.32 V (model bench, tt, 27 C), no better
+   than before, because the tap's fall at 1.08 V had been offsetting part of
+   the gain's. The stages' remaining supply term is most likely the short
+   PMOS pair's output conductance, whose drain-source voltage follows VDD
+   (0.38 V at 1.08 V), and was not tried. The drift at 1.08 V stays open in
+   ``signoff/pending`` with its best figure.
+
+Centring with the tap
+   The threshold at tt read 15.04 and 15.08 mV pp with the flattened chain,
+   while its lowest case, ff at 27 C and 1.2 V with bcs passives, read
+   12.84 mV pp in the 20 MHz range and its highest, ff, 1.08 V, 125 C with
+   wcs passives and IBIAS at 1.1 times, 23.49. Those two leave a factor of
+   1.83 against the window's 1.92, so the threshold can rise by no more
+   than about 6 % before the high end leaves the window. The tap's rppd
+   section grew from 40 to 49 um (the signal string's too, so both strings
+   keep the same resistance), and tt reads 15.32 and 15.37 mV pp. A centre
+   near 17 would put the high end near 26. With IBIAS at 0.9 times at ff,
+   1.32 V, -40 C with bcs passives, the crossing nearest the lower bound,
+   the threshold reads 12.54 and 12.02 mV pp, while ff, 1.08 V, 125 C with
+   wcs passives and IBIAS at 1.1 times reads 23.20 and 24.14 (``make
+   crossings``). That spread, a factor of 2.01, is wider than the window's
+   1.92, so no tap holds both ends, and the lower one stays open in
+   ``signoff/pending``. Most of it is rhigh's process spread, which now
+   enters the tap, the filter's input OTA and the gain stages' cores: the
+   same ff corner at -40 C and 1.32 V reads 13.12 mV pp with bcs passives
+   and 20.21 with wcs.
+
+Threshold bench at a high centre
+   The 20 MHz centre at tt and -40 C is 21.77 MHz, above the 6.7 % that the
+   step limit of a 32nd of the nominal period serves, and the bench ended
+   the run short. It now runs that range again from power-up with a step of
+   a 32nd of the centre's period. The first version of this second pass
+   lost its stop condition at the reset and ran on to 300 us, which took
+   18 minutes at tt and -40 C, and the stop is now set again after the
+   reset (3.5 minutes).
+
 Model
 -----
 

@@ -281,3 +281,149 @@ Review of the revised plan
        1646 s and commit 703082d 1828 s. With one power-up a range, commit
        7af8b73 took 1324 s, its threshold bench 4450 s of runs added up,
        and commit cc7f1fd 1353 s.
+
+Review of the landed macro
+--------------------------
+
+The landed macro was run again at cases that CI did not run: tt at -40 and
+125 C, the crossings with IBIAS at 0.9 and 1.1 times, pairs of tones, and
+tones on VDD with VMON quiet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At tt and -40 C the 20 MHz centre is 21.77 MHz, and the threshold
+       bench, whose step limit was fixed from the nominal period, ended the
+       run short and gave no reading.
+     - serious
+     - A range whose centre is too high for the step limit is run again from
+       power-up with a step of a 32nd of the centre's period.
+     - crossing_threshold_window_low and _high at tt_cold and
+       ff_cold_high_bcs (ff, 1.32 V, -40 C, bcs passives) in
+       ``signoff/hiprim_crossings.toml``, and ``make crossings``.
+   * - V2
+     - At ff, 1.08 V, 125 C with wcs passives and IBIAS at 1.1 times the
+       threshold read 25.8 and 25.3 mV pp, past the window of 13 to 25.
+     - serious
+     - The chain's gain is flattened over temperature (V6), and the tap
+       places the threshold between the crossings' two ends. With IBIAS at
+       0.9 and 1.1 times the crossings span more than the window.
+     - crossing_threshold_window_low and _high at ff_hot_low_ibias_1.1, and
+       crossing_low_ibias_window_low and _high at ff, 1.32 V, -40 C, bcs
+       passives with IBIAS at 0.9 times, in
+       ``signoff/hiprim_crossings.toml``, and ``make crossings``. The second
+       pair reads 12.54 and 12.02 mV pp, below the window, and stands in
+       ``signoff/pending``.
+   * - V3
+     - The detector pair was drawn side by side (dummy, M1S, M1R, dummy and
+       MB1, M2S, M2R, MB2), so a gradient offsets the two detectors.
+     - serious
+     - Each detector stack and each PMOS source is split in halves in an
+       ABBA row with dummies at both ends, the mirror diodes are halved at
+       the row's ends, and the two halves' STACK nodes are joined.
+     - LVS and DRC of ``hiprim_detector_pair`` and its rest_mismatch row
+       (``signoff/hiprim_detector_pair.toml``), and every macro bench, which
+       runs the cell extracted. No bench applies a gradient.
+   * - V4
+     - The threshold at tt read 15.5 to 15.9 mV pp, not 18.
+     - minor
+     - The untrimmed threshold is placed by the tap where the window holds
+       at the crossings' two ends, which leaves it below 17 at tt. A trimmed
+       threshold at 18 needs the tap DAC, which is not built yet.
+     - threshold_window_low and _high at every corner and crossing. The trim
+       bench that would cover the trimmed figure is not built yet
+       (``signoff/pending``, trimmed_threshold).
+   * - V5
+     - A 60 mV pp interferer a decade below the 2 MHz centre lowered the
+       threshold by 1 to 2 mV pp.
+     - minor
+     - None in the circuit, since the filter's order is specified. The
+       datasheet gives the shift.
+     - ``make two-tone`` (``runs/two_tone.csv``) and the datasheet.
+   * - V6
+     - The threshold rose 26 % from 27 to 125 C at tt, because the chain's
+       gain fell 19 %, which a trim at one temperature cannot remove.
+     - serious
+     - Filter integrators apart from the damping OTAs, rhigh beside GIN's
+       degeneration, and gain stages with an rhigh core in their
+       degeneration (design notes, "Threshold over temperature").
+     - ``make drift`` (``runs/drift.txt``). The trim bench is not built
+       yet.
+   * - V7
+     - A tone on VDD at the centre set FLAG from 60 mV pp (2 MHz range) and
+       80 mV pp (20 MHz range) with VMON quiet.
+     - minor
+     - None in the circuit. The datasheet gives the level.
+     - ``make vdd-tone`` (``runs/vdd_tone.csv``) and the datasheet.
+
+Review of the plan for the modes
+--------------------------------
+
+These findings concern the trimmed threshold and the readout, neither of
+which is built yet. Both stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A readout step moves INR by about 14 mV through the shared string and
+       can set FLAG.
+     - serious
+     - A capacitor on INR behind the flag mux, and each trial starting from
+       the readout comparator's low state.
+     - not built yet (readout).
+   * - D2
+     - A trim taken from the readout lies up to a step below 18 mV pp.
+     - serious
+     - Trim with FLAG's own comparator, stepping the code down from 31 under
+       18 mV pp plus half a step.
+     - not built yet (trimmed_threshold).
+   * - D3
+     - One trim code cannot serve both ranges.
+     - serious
+     - A trim code per range, TRIM_LOW and TRIM_HIGH, selected by RANGE.
+     - not built yet (trimmed_threshold).
+   * - D4
+     - The DAC's scale and step were wrong, and the chain clips above about
+       19 mV pp at slow_cold.
+     - serious
+     - A DAC spanning 0.65 to 1.6 times the nominal offset in steps of about
+       2 %, and a readout whose range the datasheet states.
+     - not built yet (readout).
+   * - D5
+     - Centring at 18 mV pp breaks the untrimmed window at the worst
+       crossing.
+     - serious
+     - The untrimmed threshold is placed where the window holds everywhere.
+       CODE_NOMINAL, the DAC code that will carry it, is not built yet.
+     - threshold_window_low and _high at every corner and the crossing rows
+       with IBIAS at 0.9 and 1.1 times. The nominal code is not built yet
+       (trimmed_threshold).
+   * - D6
+     - The logic is not reset if DVDD rises late.
+     - minor
+     - A supply detector on DVDD that resets the logic.
+     - not built yet (readout).
+   * - D7
+     - A PMOS-only mux does not turn on at the lowest taps at slow_cold.
+     - minor
+     - Transmission gates at the lowest taps.
+     - not built yet (trimmed_threshold, readout).
+   * - D8
+     - The muxes about double the device count and CI's time.
+     - minor
+     - Time one macro run with the muxes before building the rest.
+     - CI's wall time, printed by ``.ci/run``. The muxes are not built yet.

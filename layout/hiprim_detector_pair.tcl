@@ -5,6 +5,7 @@ set detector_w 1.5
 set detector_l 0.25
 set mirror_w 8.0
 set mirror_l 8.0
+set half_count 2
 set cap_w 11.5
 set cap_l 11.5
 set res_w 0.5
@@ -123,6 +124,20 @@ proc series_mos {name cellname w l x y {mirrored 0}} {
     set term($name,s) [expr {$x - $side * 2 * [sd_x $l]}]
     set term($name,g0) [expr {$x - [sd_x $l]}]
     set term($name,g1) [expr {$x + [sd_x $l]}]
+    set term($name,m) $x
+}
+
+# Place a MOS turned a quarter clockwise, with its gate contact down the right side,
+# its drain strip on top and its source strip at the bottom
+proc turned_mos {name cellname w l x y} {
+    global term
+    place $cellname $x $y 90
+    set term($name,x) [expr {$x - 0.095}]
+    set term($name,left) [expr {$x - $w / 2.0 - 0.025}]
+    set term($name,right) [expr {$x + $w / 2.0 - 0.165}]
+    set term($name,gate_x) [expr {$x + $w / 2.0 + 0.125}]
+    set term($name,d) [expr {$y + [sd_x $l]}]
+    set term($name,s) [expr {$y - [sd_x $l]}]
 }
 
 # Run a terminal to a metal2 track and drop a via on it
@@ -140,8 +155,10 @@ proc gate_to_track {x y_gate y_track} {
 set mos_options {viasrc 0 viadrn 0 viagate 0 topc 1 botc 0}
 set segment_l [expr {$feedback_res_l / $feedback_segments}]
 set cell_right [expr {$res_left_x + $segment_l + 4.2}]
-device ${cell}_detector sg13_lv_nmos [concat [list w $detector_w l $detector_l nf 2] $mos_options]
-device ${cell}_mirror sg13_lv_pmos [concat [list w $mirror_w l $mirror_l] $mos_options]
+set detector_half_w [expr {$detector_w / $half_count}]
+set source_half_w [expr {$mirror_w / $half_count}]
+device ${cell}_detector sg13_lv_nmos [concat [list w $detector_half_w l $detector_l nf 2] $mos_options]
+device ${cell}_source sg13_lv_pmos [concat [list w $source_half_w l $mirror_l] $mos_options]
 device ${cell}_range sg13_lv_nmos [concat [list w $range_w l $range_l] $mos_options]
 device ${cell}_hold_n sg13_lv_nmos [concat [list w $hold_nmos_w l $hold_l] $mos_options]
 device ${cell}_hold_p sg13_lv_pmos [concat [list w $hold_pmos_w l $hold_l] $mos_options]
@@ -216,8 +233,9 @@ set cap_half [expr {$cap_w / 2 + 0.85}]
 set cap_s_x [expr {$cap_half + 0.35}]
 set cap_r_x [expr {$cap_s_x + 2 * $cap_half + 2.0}]
 set detector_pitch [expr {4 * [sd_x $detector_l] + 0.92}]
-set gate_s_x [expr {($cap_s_x + $cap_r_x - $detector_pitch) / 2}]
-set gate_r_x [expr {$gate_s_x + $detector_pitch}]
+set detector_centre [expr {($cap_s_x + $cap_r_x) / 2}]
+set gate_s_x [expr {$detector_centre - 0.6}]
+set gate_r_x [expr {$detector_centre + 0.6}]
 
 # Bring the string ends onto metal3 spines
 set middle_r_x [expr {$head_right + $inner}]
@@ -245,17 +263,20 @@ foreach name {replica_plate gate_s gate_r signal_d replica_d} {
 }
 set device_bottom [expr {$level(replica_d) + 0.75}]
 
-# Place the detector row, drains outward and sources in the middle
-# Each stack is one two-finger cell. Its middle diffusion is the STACK node,
-# left unconnected, so the fingers extract as two devices in series.
-set detector_y [expr {$device_bottom - [sd_bottom $detector_w]}]
-series_mos dummy_left ${cell}_detector $detector_w $detector_l [expr {$gate_s_x - $detector_pitch}] $detector_y
-series_mos m1s ${cell}_detector $detector_w $detector_l $gate_s_x $detector_y
-series_mos m1r ${cell}_detector $detector_w $detector_l $gate_r_x $detector_y 1
-series_mos dummy_right ${cell}_detector $detector_w $detector_l [expr {$gate_r_x + $detector_pitch}] $detector_y 1
+# Place the detector row as dummy, M1S, M1R, M1R, M1S, dummy, mirrored about its centre
+# Each half stack is one two-finger cell whose middle diffusion is its STACK node.
+# The halves' STACK nodes are joined below the row, so the halves extract in parallel.
+set detector_y [expr {$device_bottom - [sd_bottom $detector_half_w]}]
+set detector_row {dummy_left 0 m1s_a 0 m1r_a 0 m1r_b 1 m1s_b 1 dummy_right 1}
+set index 0
+foreach {name mirrored} $detector_row {
+    set x [expr {$detector_centre + ($index - 2.5) * $detector_pitch}]
+    series_mos $name ${cell}_detector $detector_half_w $detector_l $x $detector_y $mirrored
+    incr index
+}
 
 # Place the hold switches, the PMOS pair in a well island
-set hold_x [expr {$gate_r_x + $detector_pitch + 2 * [sd_x $detector_l] + 1.2}]
+set hold_x [expr {$detector_centre + 2.5 * $detector_pitch + 2 * [sd_x $detector_l] + 1.2}]
 set switch_pitch 1.2
 set hold_n_y [expr {$device_bottom - [sd_bottom $hold_nmos_w]}]
 set hold_p_y [expr {$device_bottom - [sd_bottom $hold_pmos_w]}]
@@ -281,7 +302,7 @@ mos scs ${cell}_plate $plate_w $plate_l [expr {$range_x + 4.5 * $switch_pitch}] 
 mos scr ${cell}_plate $plate_w $plate_l [expr {$range_x + 6 * $switch_pitch}] [expr {$device_bottom - [sd_bottom $plate_w]}]
 
 # Stack the gate tracks above the tallest device
-set top_device [expr {max($term(scs,gate), $term(m1s,gate) + 0.55) + 0.08}]
+set top_device [expr {max($term(scs,gate), $term(m1s_a,gate) + 1.4) + 0.08}]
 set level(hold) [expr {$top_device + 0.6}]
 set level(holdb) [expr {$level(hold) + $track_pitch}]
 set level(vdd) [expr {$level(holdb) + $track_pitch}]
@@ -312,13 +333,16 @@ foreach name {dummy_left dummy_right} {
 }
 
 # Tie the sources to VSS
-foreach name {m1s m1r scs scr} {
+foreach name {m1s_a m1r_a m1r_b m1s_b scs scr} {
     vwire metal1 $term($name,s) $vss_y $term($name,bottom)
 }
 
 # Drop drains and switch terminals onto their tracks
 foreach {name terminal track} {
-    m1s d signal_d   m1r d replica_d
+    m1s_a d signal_d   m1s_b d signal_d
+    m1r_a d replica_d  m1r_b d replica_d
+    m1s_a m signal_plate   m1s_b m signal_plate
+    m1r_a m replica_plate  m1r_b m replica_plate
     shns d gate_s    shns s signal_d
     shnr d gate_r    shnr s replica_d
     shps d gate_s    shps s signal_d
@@ -333,8 +357,11 @@ foreach {name terminal track} {
 }
 
 # Draw the tracks, with MIDDLE_S and MIDDLE_R on the GATE levels at the right end
-hwire metal2 $level(signal_d) $term(m1s,d) $signal_d_x
-hwire metal2 $level(replica_d) $term(m1r,d) $replica_d_x
+# and STACK_S and STACK_R on the plate levels under the detector row
+hwire metal2 $level(signal_d) $term(m1s_a,d) $signal_d_x
+hwire metal2 $level(replica_d) $term(m1r_a,d) $replica_d_x
+hwire metal2 $level(signal_plate) $term(m1s_a,m) $term(m1s_b,m)
+hwire metal2 $level(replica_plate) $term(m1r_a,m) $term(m1r_b,m)
 hwire metal2 $level(gate_s) $gate_s_x $term(shps,d)
 hwire metal2 $level(gate_r) $gate_r_x $term(shpr,d)
 hwire metal2 $level(gate_s) $term(srs,d) $middle_s_x
@@ -354,13 +381,17 @@ square via2 $middle_r_x $level(gate_r) 0.15
 square via2 $gate_s_x $level(gate_s) 0.15
 square via2 $gate_r_x $level(gate_r) 0.15
 
-# Connect the detector gates to the GATE spines
-foreach {name x} [list m1s $gate_s_x m1r $gate_r_x] {
+# Join the detector gates over the row, the inner M1R pair below the outer M1S pair
+set level(gate_r_top) [expr {$term(m1r_a,gate) + 0.5}]
+set level(gate_s_top) [expr {$level(gate_r_top) + $track_pitch}]
+foreach {name track} {m1s_a gate_s_top m1r_a gate_r_top m1r_b gate_r_top m1s_b gate_s_top} {
     hwire metal1 $term($name,gate) $term($name,g0) $term($name,g1) 0.08
-    set y [expr {$term($name,gate) + 0.35}]
-    vwire metal1 $x [expr {$term($name,gate) + 0.07}] $y
-    stack $x $y 3
+    gate_to_track $term($name,g) $term($name,gate) $level($track)
 }
+hwire metal2 $level(gate_s_top) $term(m1s_a,g) $term(m1s_b,g)
+hwire metal2 $level(gate_r_top) $term(m1r_a,g) $term(m1r_b,g)
+square via2 $gate_s_x $level(gate_s_top) 0.15
+square via2 $gate_r_x $level(gate_r_top) 0.15
 
 # Connect the switch gates to the control tracks
 foreach {name track} {shns hold shnr hold shps holdb shpr holdb srs hold srr hold sts hold str hold scs holdb scr holdb} {
@@ -390,18 +421,25 @@ foreach {x spine row} [list $cap_s_x $gate_s_x $gate_s_row $cap_r_x $gate_r_x $g
     vwire metal3 $spine [row_y $row] $stack_y
 }
 
-# Place the PMOS row MB1 M2S M2R MB2, mirror-symmetric about its centre
+# Place the PMOS row as dummy, MB1, MB1, M2S, M2R, M2R, M2S, MB2, MB2, dummy
+# The mirror diodes are halved too, since two 4 um halves carry about 3 % more
+# current than one 8 um device at the same gate voltage. Every device is turned
+# the same way, so the 8 um lengths stack upward instead of along the row.
 set well_left [expr {$cap_r_x + $cap_half + 1.5}]
 set well_right $cell_right
 set well_bottom $band_bottom
-set mirror_y [expr {$well_bottom + $tie_width + 1.8 - [sd_bottom $mirror_w]}]
-set well_top [expr {$mirror_y + [gate_y $mirror_w] + 0.9 + $tie_width + 0.3}]
-set mirror_pitch [expr {$mirror_l + 2.2}]
+set source_gap 0.8
+set source_y [expr {$well_bottom + 0.3 + $tie_width + 1.2 + $mirror_l / 2 + 0.34}]
+set level(replica_top) [expr {$source_y + $mirror_l / 2 + 0.32 + 0.6}]
+set level(signal_top) [expr {$level(replica_top) + $track_pitch}]
+set well_top [expr {$level(signal_top) + 0.15 + 0.6 + $tie_width + 0.3}]
+set source_row {source_dummy_left mb1_a mb1_b m2s_a m2r_a m2r_b m2s_b mb2_a mb2_b source_dummy_right}
+set source_pitch [expr {$source_half_w + $source_gap}]
 set row_centre [expr {($well_left + $well_right) / 2}]
 set index 0
-foreach {name mirrored} {mb1 0 m2s 1 m2r 0 mb2 1} {
-    set x [expr {$row_centre + ($index - 1.5) * $mirror_pitch}]
-    mos $name ${cell}_mirror $mirror_w $mirror_l $x $mirror_y $mirrored
+foreach name $source_row {
+    set x [expr {$row_centre + ($index - ([llength $source_row] - 1) / 2.0) * $source_pitch}]
+    turned_mos $name ${cell}_source $source_half_w $mirror_l $x $source_y
     incr index
 }
 
@@ -425,27 +463,40 @@ rect metal1 $tie_left $tie_bottom [expr {$tie_left + $tie_width}] $tie_top
 rect metal1 [expr {$tie_right - $tie_width}] $tie_bottom $tie_right $tie_top
 set vdd_y [expr {$tie_bottom + $tie_width / 2}]
 
-# Tie the sources to the ring, and the gates and mirror drains to one bus
-foreach name {mb1 m2s m2r mb2} {
-    vwire metal1 $term($name,s) $vdd_y $term($name,bottom)
-}
-set bus_bottom [expr {$mirror_y + [gate_y $mirror_w] - 0.08}]
-set bus_top [expr {$bus_bottom + 0.36}]
-rect metal1 [expr {$term(mb1,d) - 0.15}] $bus_bottom [expr {$term(mb2,d) + 0.15}] $bus_top
-foreach name {mb1 mb2} {
-    vwire metal1 $term($name,d) $term($name,top) $bus_bottom
+# Tie the sources to the ring
+foreach name $source_row {
+    rect metal1 $term($name,left) $vdd_y $term($name,right) $term($name,s)
 }
 
-# Run the outputs and the bias to the top edge on metal2
-set top_edge $well_top
-foreach name {m2s m2r} {
-    set y [expr {$mirror_y - 0.1}]
-    square via1 $term($name,d) $y 0.15
-    vwire metal2 $term($name,d) $y $top_edge
+# Short the dummies to their sources down the gate side
+foreach name {source_dummy_left source_dummy_right} {
+    rect metal1 [expr {$term($name,right) - 0.2}] [expr {$term($name,s) - 0.13}] [expr {$term($name,gate_x) + 0.08}] [expr {$term($name,d) + 0.13}]
 }
-set ib_x $row_centre
-square via1 $ib_x [expr {($bus_bottom + $bus_top) / 2}] 0.15
-vwire metal2 $ib_x [expr {($bus_bottom + $bus_top) / 2}] $top_edge
+
+# Tie the mirror drains to their gates, and every gate to one bus across the row
+foreach name {mb1_a mb1_b mb2_a mb2_b} {
+    rect metal1 [expr {$term($name,right) - 0.2}] [expr {$term($name,d) - 0.39}] [expr {$term($name,gate_x) + 0.08}] [expr {$term($name,d) + 0.13}]
+}
+hwire metal1 $source_y $term(mb1_a,gate_x) $term(mb2_b,gate_x)
+
+# Join the drains of each pair of halves, M2R below M2S
+foreach {name track} {m2s_a signal_top m2r_a replica_top m2r_b replica_top m2s_b signal_top} {
+    to_track $term($name,x) $term($name,d) $level($track)
+}
+hwire metal2 $level(signal_top) $term(m2s_a,x) $term(m2s_b,x)
+hwire metal2 $level(replica_top) $term(m2r_a,x) $term(m2r_b,x)
+
+# Run the outputs to the top edge on metal3 and the bias on metal2
+set top_edge $well_top
+set signal_top_x [expr {$row_centre - 1.2}]
+set replica_top_x [expr {$row_centre + 1.2}]
+foreach {x track} [list $signal_top_x signal_top $replica_top_x replica_top] {
+    square via2 $x $level($track) 0.15
+    vwire metal3 $x $level($track) $top_edge
+}
+set ib_x $term(mb1_a,x)
+to_track $ib_x $term(mb1_a,d) $level(signal_top)
+vwire metal2 $ib_x $level(signal_top) $top_edge
 
 # Tie the well island to VDD
 to_track $island_tie_x [expr {$device_bottom + 0.4}] $level(vdd)
@@ -459,8 +510,8 @@ set top $top_edge
 pin VSS metal1 0 $ring_bottom $tie_width [expr {$ring_bottom + $tie_width}]
 pin VDD metal1 $tie_left $tie_bottom [expr {$tie_left + $tie_width}] [expr {$tie_bottom + $tie_width}]
 pin IB_DET metal2 [expr {$ib_x - 0.15}] [expr {$top - 0.3}] [expr {$ib_x + 0.15}] [expr {$top + 0.15}]
-pin SIGNAL_TOP metal2 [expr {$term(m2s,d) - 0.15}] [expr {$top - 0.3}] [expr {$term(m2s,d) + 0.15}] [expr {$top + 0.15}]
-pin REPLICA_TOP metal2 [expr {$term(m2r,d) - 0.15}] [expr {$top - 0.3}] [expr {$term(m2r,d) + 0.15}] [expr {$top + 0.15}]
+pin SIGNAL_TOP metal3 [expr {$signal_top_x - 0.15}] [expr {$top - 0.3}] [expr {$signal_top_x + 0.15}] [expr {$top + 0.15}]
+pin REPLICA_TOP metal3 [expr {$replica_top_x - 0.15}] [expr {$top - 0.3}] [expr {$replica_top_x + 0.15}] [expr {$top + 0.15}]
 pin SIGNAL_IN metal5 [expr {$cap_s_x - 0.5}] [expr {$cap_y - 0.5}] [expr {$cap_s_x + 0.5}] [expr {$cap_y + 0.5}]
 pin REPLICA_IN metal5 [expr {$cap_r_x - 0.5}] [expr {$cap_y - 0.5}] [expr {$cap_r_x + 0.5}] [expr {$cap_y + 0.5}]
 pin SIGNAL_D metal3 [expr {$signal_d_x - 0.15}] [row_y 4] [expr {$signal_d_x + 0.15}] [row_y 5]

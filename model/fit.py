@@ -11,6 +11,7 @@ from model.hiprim_model import Band, Biquad, Comparator, Detector, Device, GainS
 
 BANDS = ("low", "high")
 NOMINAL_HZ = {"low": 2e6, "high": 20e6}
+DIVIDER_SCAN = (0.3, 1.2)
 
 
 class ParameterError(Exception):
@@ -50,7 +51,7 @@ def read_measure(path, name):
     raise ParameterError(f"{path}: no value for {name}")
 
 
-def least_squares(residual, start, iterations=200):
+def least_squares(residual, start, name="fit", iterations=200):
     """Levenberg-Marquardt with a numerical Jacobian."""
     p = np.array(start, dtype=float)
     r = residual(p)
@@ -79,8 +80,10 @@ def least_squares(residual, start, iterations=200):
                 break
         if damping > 1e12 or np.all(np.abs(delta) <= 1e-10 * np.maximum(np.abs(p), 1e-3)):
             break
+    else:
+        raise ParameterError(f"{name} stalled: still moving after {iterations} iterations")
     if not np.all(np.isfinite(p)) or not math.isfinite(cost):
-        raise ParameterError("fit did not converge")
+        raise ParameterError(f"{name} did not converge")
     return p
 
 
@@ -97,7 +100,7 @@ def fit_biquad(f, response):
     window = (f > f[peak] / 3) & (f < f[peak] * 3)
     model = lambda p, x: Biquad(p[0] * 1e6, p[1], p[2]).response(x)
     start = [f[peak] * 1e-6, 2.5, abs(response[peak])]
-    p = least_squares(complex_residual(model, f[window], response[window]), start)
+    p = least_squares(complex_residual(model, f[window], response[window]), start, "biquad fit")
     return Biquad(p[0] * 1e6, p[1], p[2])
 
 
@@ -106,7 +109,7 @@ def fit_gain_stage(f, response, centre_hz):
     window = (f > centre_hz / 3) & (f < centre_hz * 3)
     model = lambda p, x: GainStage(p[0], p[1] * 1e6, p[2] * 1e6).response(x)
     start = [abs(response[np.argmin(np.abs(f - centre_hz))]), 0.1, 300.0]
-    p = least_squares(complex_residual(model, f[window], response[window]), start)
+    p = least_squares(complex_residual(model, f[window], response[window]), start, "gain stage fit")
     return GainStage(p[0], p[1] * 1e6, p[2] * 1e6)
 
 
@@ -115,7 +118,7 @@ def fit_device(forced_a, bias_a, drain_v, ut):
     current = forced_a + bias_a
     use = current > 0.02 * bias_a
     model = lambda p: np.log(Device(math.exp(p[0]), p[1], p[2], ut).current(drain_v[use])) - np.log(current[use])
-    p = least_squares(model, [math.log(1e-6), float(np.interp(bias_a, current, drain_v)), 1.3])
+    p = least_squares(model, [math.log(1e-6), float(np.interp(bias_a, current, drain_v)), 1.3], "device fit")
     if p[2] <= 0.5 or p[2] > 3.0:
         raise ParameterError(f"slope factor {p[2]:.3f} from the device sweep is not physical")
     return Device(math.exp(p[0]), p[1], p[2], ut)
@@ -137,13 +140,19 @@ def fit_divider(device, bias_a, amplitude, shift):
     """Share of the input tone reaching the gate, from the measured drain shifts."""
     detector = Detector(device, bias_a, 1.0, 0.0)
     use = amplitude > 0
+    scan = np.linspace(DIVIDER_SCAN[0], DIVIDER_SCAN[1], 91)
     best = None
-    for divider in np.linspace(0.3, 1.2, 91):
+    for index, divider in enumerate(scan):
         detector.divider = divider
         error = sum((detector.shift(a) - s) ** 2 for a, s in zip(amplitude[use], shift[use]))
         if best is None or error < best[0]:
-            best = (error, divider)
-    low, high = best[1] - 0.01, best[1] + 0.01
+            best = (error, index)
+
+    # Refuse a best value on the edge, where the true minimum may lie outside the scan
+    if best[1] in (0, scan.size - 1):
+        raise ParameterError(f"divider left the scan range: best fit at {scan[best[1]]:.2f}, "
+                             f"the edge of {DIVIDER_SCAN[0]:.2f} to {DIVIDER_SCAN[1]:.2f}")
+    low, high = scan[best[1]] - 0.01, scan[best[1]] + 0.01
     for _ in range(30):
         middle = [low + (high - low) / 3, high - (high - low) / 3]
         errors = []

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """HIPRIM threshold reading from an amplitude-ramp record."""
 
+import argparse
 import math
 import os
 import sys
@@ -8,6 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+BANDS = ("low", "high")
 COLUMNS = ("time", "vmon", "flag", "gap")
 META_KEYS = ("tone_hz", "start_s", "end_s", "vdd")
 SETTLE_WINDOW_S = 1e-6
@@ -24,6 +26,7 @@ class Reading:
     threshold_mvpp: float
     edge_s: float
     extra_edges: int
+    release_mvpp: float = None
 
 
 def read_meta(path):
@@ -147,7 +150,16 @@ def read_threshold(record_path, meta_path):
         raise RecordError(f"{record_path}: FLAG never rose during the ramp")
     edge = edges[0]
     amplitude = tone_amplitude_pp(time, vmon, meta["tone_hz"], edge)
-    return Reading(amplitude * 1e3, edge, len(edges) - 1)
+
+    # Read the amplitude at the first fall of FLAG after the ramp, where asked
+    release = None
+    if meta.get("release"):
+        after = time > end
+        falls = count_edges(time[after], flag[after], 0.3 * vdd, 0.7 * vdd) if flag[after].size else []
+        if len(edges) % 2 == 0 or not falls:
+            raise RecordError(f"{record_path}: FLAG did not fall after the ramp")
+        release = 1e3 * tone_amplitude_pp(time, vmon, meta["tone_hz"], falls[0])
+    return Reading(amplitude * 1e3, edge, len(edges) - 1, release)
 
 
 def read_band(folder, stem, band):
@@ -165,20 +177,23 @@ def read_band(folder, stem, band):
 def main(folder=None):
     folder = folder or os.environ.get("SIGNOFF_DIR", ".")
     readings = {}
-    for band in ("low", "high"):
+    for band in BANDS:
         reading = read_band(folder, f"ramp_{band}", band)
         if reading is None:
             continue
         readings[band] = reading
         print(f"{band}_mvpp = {reading.threshold_mvpp:.4f}")
         print(f"extra_edges_{band} = {reading.extra_edges}")
+        if reading.release_mvpp is not None:
+            print(f"release_{band}_mvpp = {reading.release_mvpp:.4f}")
+            print(f"hysteresis_{band}_mvpp = {reading.threshold_mvpp - reading.release_mvpp:.4f}")
     if len(readings) == 2:
         low, high = readings["low"].threshold_mvpp, readings["high"].threshold_mvpp
         print(f"range_split_pct = {200 * abs(low - high) / (low + high):.3f}")
     return 0 if len(readings) == 2 else 1
 
 
-def main_rate(folder=None, bands=("low", "high")):
+def main_rate(folder=None, bands=BANDS):
     """Compare each range's reading with one from a ramp at half the rate."""
     folder = folder or os.environ.get("SIGNOFF_DIR", ".")
     failed = False
@@ -195,11 +210,26 @@ def main_rate(folder=None, bands=("low", "high")):
     return 1 if failed else 0
 
 
+def command_line(arguments=None):
+    parser = argparse.ArgumentParser(
+        prog="ramp_reading.py",
+        description="Read the threshold of each range from the ramp_low and ramp_high records in a run folder.",
+    )
+    parser.add_argument("folder", nargs="?", metavar="FOLDER",
+                        help="run folder (default: $SIGNOFF_DIR, else the current folder)")
+    parser.add_argument("--rate", nargs="*", metavar="RANGE",
+                        help="compare each range (low, high, default both) with its ramp_RANGE_half record")
+    options = parser.parse_args(arguments)
+    if options.rate is None:
+        return main(options.folder)
+
+    # Take a word after --rate that names no range as the folder, as signoff's post line may put it there
+    bands = [word for word in options.rate if word in BANDS]
+    folders = [word for word in options.rate if word not in BANDS] + [options.folder] * bool(options.folder)
+    if len(folders) > 1:
+        parser.error(f"one run folder, not {len(folders)}: {' '.join(folders)}")
+    return main_rate(folders[0] if folders else None, bands or BANDS)
+
+
 if __name__ == "__main__":
-    arguments = sys.argv[1:]
-    if arguments[:1] == ["--rate"]:
-        # --rate [low] [high] [FOLDER]: the ranges whose records the folder holds
-        bands = [word for word in arguments[1:] if word in ("low", "high")]
-        rest = [word for word in arguments[1:] if word not in ("low", "high")]
-        sys.exit(main_rate(rest[0] if rest else None, bands or ("low", "high")))
-    sys.exit(main(arguments[0] if arguments else None))
+    sys.exit(command_line())

@@ -4,15 +4,15 @@
 
 * lift the signal detector output
 XRSU INS UPPER_S VSS rhigh w=1u l=43.4u b=0 ; same as the replica's upper section
-XRSV UPPER_S MIDDLE_S VSS rppd w=1u l=40u b=0
-XRSL MIDDLE_S SIGNAL_D VSS rppd w=1u l=760u b=0
+XRSV UPPER_S MIDDLE_S VSS rppd w=1u l=49u b=0
+XRSL MIDDLE_S SIGNAL_D VSS rppd w=1u l=751u b=0
 
 * lift the replica and tap it dV_th below its top
-* Half of the tap section is rhigh, whose fall with temperature lowers dV_th
-* hot, where the gain ahead of the detectors is lowest.
+* Most of the tap section is rhigh, whose fall with temperature offsets the
+* detector's conversion, which grows with n UT hot.
 XRRU REPLICA_TOP UPPER_R VSS rhigh w=1u l=43.4u b=0
-XRRV UPPER_R INR VSS rppd w=1u l=40u b=0
-XRRL INR REPLICA_D VSS rppd w=1u l=760u b=0
+XRRV UPPER_R INR VSS rppd w=1u l=49u b=0 ; places the untrimmed window between the crossings' two ends
+XRRL INR REPLICA_D VSS rppd w=1u l=751u b=0
 
 * switch the filter bottom plates
 XSFS SIGNAL_FILTER_PLATE SLO VSS VSS sg13_lv_nmos w=1u l=0.13u

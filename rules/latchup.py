@@ -6,14 +6,16 @@ import sys
 
 import klayout.db as db
 
-from layout_input import box_text, load, main, shapes, to_dbu
+from layout_input import box_text, layer_regions, load, main, to_dbu
 
 TAG = "latchup"
-ACTIV = (1, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
+
+# Without Activ there is no N+ to check, and without pSD there is no ptap to reach
+REQUIRED = {"Activ": (1, 0), "pSD": (14, 0)}
+
+# The blocks and the wells only take area out of N+ and PWell, so a cell may lack them
+OPTIONAL = {"nSD:block": (7, 21), "NWell": (31, 0), "PWell:block": (46, 21)}
+
 TIE_REACH_UM = 20.0
 DISC_POINTS = 512
 LISTED = 10
@@ -30,10 +32,11 @@ def disc(radius):
 
 def check(path, cell_name):
     layout, cell = load(path, cell_name, TAG)
-    activ = shapes(layout, cell, ACTIV)
-    psd = shapes(layout, cell, PSD)
-    nsd_block = shapes(layout, cell, NSD_BLOCK)
-    wells = shapes(layout, cell, NWELL) + shapes(layout, cell, PWELL_BLOCK)
+    regions = layer_regions(layout, cell, REQUIRED, OPTIONAL)
+    activ = regions["Activ"]
+    psd = regions["pSD"]
+    nsd_block = regions["nSD:block"]
+    wells = regions["NWell"] + regions["PWell:block"]
 
     # Derive N+ and P+ the way the kit deck does
     nplus = activ - (psd + nsd_block)

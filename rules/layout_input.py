@@ -61,6 +61,20 @@ def shapes(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index))
 
 
+def layer_regions(layout, cell, required, optional=None):
+    """Regions of named layers, refusing a cell that has nothing on a required one."""
+    # Read each layer in the flattened cell
+    named = {**required, **(optional or {})}
+    regions = {name: shapes(layout, cell, layer) for name, layer in named.items()}
+
+    # Name every required layer left empty, since an empty layer would pass any rule
+    missing = [f"{name} ({layer[0]}/{layer[1]})" for name, layer in required.items() if regions[name].is_empty()]
+    if missing:
+        noun = "layer" if len(missing) == 1 else "layers"
+        raise LayoutError(f"cell {cell.name} has no shapes on the required {noun} {', '.join(missing)}")
+    return regions
+
+
 def to_dbu(layout, microns):
     units = microns / layout.dbu
     whole = round(units)

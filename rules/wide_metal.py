@@ -6,7 +6,7 @@ from collections import namedtuple
 
 import klayout.db as db
 
-from layout_input import box_text, load, main, shapes, to_dbu
+from layout_input import box_text, layer_regions, load, main, to_dbu
 
 TAG = "wide_metal"
 LISTED = 10
@@ -21,6 +21,10 @@ METALS = (
     ("Metal5", (67, 0)),
 )
 TOPMETAL2 = ("TopMetal2", (134, 0))
+
+# Every cell wires its devices in Metal1, while a small cell may stop below the upper levels
+REQUIRED = ("Metal1",)
+OPTIONAL = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2")
 
 # Space, width and run are in um, and width and run are strict lower bounds
 RULES = (
@@ -72,17 +76,20 @@ def violations(layout, metal, rule):
 def check(path, cell_name):
     layout, cell = load(path, cell_name, TAG)
     dbu = layout.dbu
-    metals = {}
     counts = {}
     listed = []
 
+    # Read the metals, refusing a cell without the required ones
+    layers = {rule.layer_name: rule.layer for rule in RULES}
+    required = {name: layers[name] for name in REQUIRED}
+    optional = {name: layers[name] for name in OPTIONAL}
+    metals = layer_regions(layout, cell, required, optional)
+
     # Check all rules before printing any count
     for rule in RULES:
-        if rule.layer not in metals:
-            metals[rule.layer] = shapes(layout, cell, rule.layer)
         print(f"{TAG}: checking {rule.name} ({rule.space:g} um beside {rule.layer_name} wider than "
               f"{rule.width:g} um over a run above {rule.run:g} um)", flush=True)
-        found = violations(layout, metals[rule.layer], rule)
+        found = violations(layout, metals[rule.layer_name], rule)
         counts[rule.key] = len(found)
         listed.extend((rule, pair, run) for pair, run in found)
 

@@ -77,16 +77,35 @@ def read_runs(path):
     return rows
 
 
+def read_sigmas(path, corner="slow_cold"):
+    """Threshold sigma of each range from a signoff run's row values."""
+    sigmas = {}
+    try:
+        with open(path, newline="") as handle:
+            for row in csv.DictReader(handle):
+                for band in ("low", "high"):
+                    if row.get("row") == f"threshold_sigma_{band}" and row.get("where") == corner:
+                        sigmas[band] = float(row["value"])
+    except ValueError as error:
+        raise ParameterError(f"{path}: {error}") from None
+    missing = [f"threshold_sigma_{band}" for band in ("low", "high") if band not in sigmas]
+    if missing:
+        raise ParameterError(f"{path}: no {' or '.join(missing)} at {corner}")
+    return sigmas
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=os.path.join(ROOT, "runs", "false_flags_runs.csv"))
     parser.add_argument("--output", default=os.path.join(ROOT, "runs", "false_flags.csv"))
     parser.add_argument("--prediction", default=os.path.join(ROOT, "runs", "false_flags_prediction.txt"))
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "false_flags", "model"))
-    parser.add_argument("--sigma-low-mvpp", type=float, required=True)
-    parser.add_argument("--sigma-high-mvpp", type=float, required=True)
+    parser.add_argument("--sigmas", default=os.path.join(ROOT, "build", "signoff", "hiprim", "spec", "values.csv"),
+                        help="row values of a signoff run with the threshold sigma rows at slow_cold")
     options = parser.parse_args()
     try:
+        sigmas = read_sigmas(options.sigmas)
+        print(f"false flags: sigmas {sigmas['low']} and {sigmas['high']} mV pp from {options.sigmas}", flush=True)
         rows = read_runs(options.runs)
         parameters, bands = fit_typical(options.folder)
     except (ParameterError, bench.SimulationError, OSError) as error:
@@ -136,12 +155,13 @@ def main():
 
     # Predict long records with the part's own noise
     result = subprocess.run([sys.executable, "-m", "model.predict", parameters,
-                             "--sigma-low-mvpp", str(options.sigma_low_mvpp),
-                             "--sigma-high-mvpp", str(options.sigma_high_mvpp)],
+                             "--sigma-low-mvpp", str(sigmas["low"]),
+                             "--sigma-high-mvpp", str(sigmas["high"])],
                             cwd=ROOT, capture_output=True, text=True)
     with open(options.prediction, "w") as handle:
         handle.write(f"# written by make false-flags (python3 -m model.predict {os.path.relpath(parameters, ROOT)} "
-                     f"--sigma-low-mvpp {options.sigma_low_mvpp} --sigma-high-mvpp {options.sigma_high_mvpp}) "
+                     f"--sigma-low-mvpp {sigmas['low']} --sigma-high-mvpp {sigmas['high']}, the sigma rows at "
+                     f"slow_cold in {os.path.relpath(options.sigmas, ROOT)}) "
                      f"on {datetime.date.today()}, tt, schematic netlists\n")
         handle.write(result.stdout)
     print(result.stdout)

@@ -153,22 +153,22 @@ def read_crossings(path):
     if header:
         source = header[1] + (f" ({header[2]})" if header[2] else "")
     rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
-    if not rows or not {"condition", "bench", "figure", "value", "run"} <= set(rows[0]):
-        raise PlotError(f"{path} has no condition, bench, figure, value and run columns")
+    if not rows or not {"bench", "corner", "figure", "value"} <= set(rows[0]):
+        raise PlotError(f"{path} has no bench, corner, figure and value columns")
 
-    # Keep each condition's threshold in both ranges, or note that its run failed
+    # Keep each crossing's threshold in both ranges, or note that its run printed nothing
     readings = {}
     for row in rows:
         if row["bench"] != "threshold":
             continue
-        reading = readings.setdefault(row["condition"], {"failed": False})
-        if row["run"] != "ran":
+        reading = readings.setdefault(row["corner"], {"failed": False})
+        if row["value"] == "no figure":
             reading["failed"] = True
         elif row["figure"] in ("low_mvpp", "high_mvpp"):
-            reading[row["figure"][:-5]] = number(row["value"], f"{row['condition']} {row['figure']} in {path}")
-    for condition, reading in readings.items():
+            reading[row["figure"][:-5]] = number(row["value"], f"{row['corner']} {row['figure']} in {path}")
+    for corner, reading in readings.items():
         if not reading["failed"] and not all(band in reading for band in RANGES):
-            raise PlotError(f"{path}: {condition} ran the threshold bench but lacks low_mvpp or high_mvpp")
+            reading["failed"] = True
     if not readings:
         raise PlotError(f"{path} holds no threshold rows")
     return readings, source

@@ -112,8 +112,13 @@ def test_hysteresis_keeps_flag_set():
     without = flag_trace(envelope, 5.0, 5.0)
     rises = lambda flag: np.count_nonzero(np.diff(flag.astype(int), axis=1) == 1)
     assert rises(with_hysteresis) < rises(without)
-    dwell = false_flag.mean_set_time(6.0, 7.0, 1.0, 1e6)
-    assert dwell > 1e-6
+
+    # Rice density at the release level r = 3.5 with tone A = 3 and sigma 1, times sigma sqrt(2 pi) f_rms
+    r, tone = 3.5, 3.0
+    density = r * math.exp(-(r**2 + tone**2) / 2) * float(np.i0(r * tone))
+    expected = 1 / (density * math.sqrt(2 * math.pi) * 1e6)
+    assert expected == pytest.approx(1.03602e-6, rel=1e-5)
+    assert false_flag.mean_set_time(6.0, 7.0, 1.0, 1e6) == pytest.approx(expected, rel=1e-9)
 
 
 def test_share_below_is_the_normal_tail():
@@ -140,10 +145,11 @@ def test_good_parameter_file_predicts(tmp_path, capsys):
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(good_parameters()))
     assert predict.main([str(path)]) == 0
-    out = capsys.readouterr().out
-    assert "predicted_low_mvpp = " in out
-    value = float(out.split("predicted_low_mvpp = ")[1].split()[0])
-    assert 10 < value < 25
+    figures = [line for line in capsys.readouterr().out.splitlines() if line.startswith(("predicted", "release"))]
+
+    # The model's own figures for these parameters; the negative set gap puts the set level above the release
+    assert figures == ["predicted_low_mvpp = 15.8788", "release_low_mvpp = 13.8483",
+                       "predicted_high_mvpp = 15.8788", "release_high_mvpp = 13.8483"]
 
 
 @pytest.mark.parametrize("content", [None, "", "{not json", '{"bands": {}}', "garbled"])
@@ -184,6 +190,39 @@ def test_model_bench_fails_when_a_simulation_fails(tmp_path):
                        SIGNOFF_NETLIST=str(tmp_path / "missing_cells.spice"), SIGNOFF_TEMP="27", SIGNOFF_CORNER="tt")
     result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=root, env=environment,
                             capture_output=True, text=True, timeout=300)
-    assert result.returncode != 0
-    assert "error:" in result.stderr
+    assert result.returncode == 1
+    missing = tmp_path / "missing.spice"
+    assert result.stderr == ("running benches/model/chain.sp as chain\n"
+                             f"error: chain: ngspice exit 1, ['Error: Could not find include file {missing}', "
+                             "'ERROR: fatal error in ngspice, exit(1)']\n")
     assert "=" not in result.stdout
+
+
+# Fits that must refuse
+
+def test_stalled_fit_is_refused():
+    print("fitting a residual whose minimum lies at infinity")
+    with pytest.raises(ParameterError) as error:
+        fit.least_squares(lambda p: np.array([math.exp(-p[0])]), [0.0], "test fit", iterations=20)
+    assert str(error.value) == "test fit stalled: still moving after 20 iterations"
+
+
+def divider_case(divider):
+    device = Device(1.4e-6, 0.34, 1.16, UT)
+    amplitude = np.array([0.0, 0.02, 0.04, 0.08])
+    detector = Detector(device, 1.07e-6, divider, 0.0)
+    return device, amplitude, np.array([detector.shift(a) for a in amplitude])
+
+
+def test_divider_inside_the_scan_is_recovered():
+    device, amplitude, shift = divider_case(0.8)
+    assert fit.fit_divider(device, 1.07e-6, amplitude, shift) == pytest.approx(0.8, abs=1e-4)
+
+
+@pytest.mark.parametrize("divider, edge", [(1.5, "1.20"), (0.2, "0.30")])
+def test_divider_outside_the_scan_is_refused(divider, edge):
+    print(f"fitting drain shifts made with a divider of {divider}")
+    device, amplitude, shift = divider_case(divider)
+    with pytest.raises(ParameterError) as error:
+        fit.fit_divider(device, 1.07e-6, amplitude, shift)
+    assert str(error.value) == f"divider left the scan range: best fit at {edge}, the edge of 0.30 to 1.20"

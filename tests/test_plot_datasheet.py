@@ -30,11 +30,11 @@ echo "set_20_us = $result_us"
 set tone_mvpp = 26
 echo "set_26_us = $result_us"
 """
-CROSSINGS = """# written by make crossings (python3 scripts/crossings.py --jobs 6) on 2026-12-24, schematic netlists
-condition,bench,figure,value,run,verdict
-ss_hot_low,threshold,low_mvpp,20.2,ran,met
-ss_hot_low,threshold,high_mvpp,19.3,ran,met
-tt_ibias_0,threshold,cross_first,1.7e-05,failed,not judged
+CROSSINGS = """# written by make crossings (signoff run signoff/records/crossings.toml) on 2026-12-24
+bench,corner,figure,value
+threshold,ss_hot_low,low_mvpp,20.2
+threshold,ss_hot_low,high_mvpp,19.3
+threshold,tt_ibias_0,,no figure
 """
 
 

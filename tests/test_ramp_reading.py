@@ -1,7 +1,10 @@
 """Threshold reading from amplitude-ramp records."""
 
 import math
+import os
 import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -9,6 +12,7 @@ import pytest
 from model import ramp_reading
 from model.ramp_reading import RecordError, read_threshold
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).parent / "cases"
 TONE_HZ = 2e6
 START_S = 20e-6
@@ -43,6 +47,12 @@ def write_record(folder, band, trip_mvpp, columns=("time", "vmon", "flag", "gap"
     return folder / f"ramp_{band}.txt", folder / f"ramp_{band}.meta"
 
 
+def refusal(record, meta):
+    with pytest.raises(RecordError) as error:
+        read_threshold(record, meta)
+    return str(error.value)
+
+
 @pytest.mark.parametrize("trip_mvpp", [12.0, 18.0, 26.0])
 def test_known_ramp_reads_within_two_percent(tmp_path, trip_mvpp):
     reading = read_threshold(*write_record(tmp_path, "low", trip_mvpp))
@@ -66,24 +76,24 @@ def test_swapped_flag_and_vmon_columns_fail(tmp_path):
     lines = record.read_text().splitlines()
     lines[0] = "time flag vmon gap"
     record.write_text("\n".join(lines) + "\n")
-    with pytest.raises(RecordError, match="swapped|FLAG"):
-        read_threshold(record, meta)
+    assert refusal(record, meta) == f"{record}: vmon swings 1.2 V, more than a ripple (columns swapped?)"
 
 
 def test_missing_record_fails(tmp_path):
-    with pytest.raises(RecordError, match="no such file"):
-        read_threshold(tmp_path / "ramp_low.txt", CASES / "ramp_low.meta")
+    record = tmp_path / "ramp_low.txt"
+    assert refusal(record, CASES / "ramp_low.meta") == f"{record}: no such file"
 
 
 def test_empty_record_fails(tmp_path):
-    (tmp_path / "ramp_low.txt").write_text("")
-    with pytest.raises(RecordError, match="empty"):
-        read_threshold(tmp_path / "ramp_low.txt", CASES / "ramp_low.meta")
+    record = tmp_path / "ramp_low.txt"
+    record.write_text("")
+    assert refusal(record, CASES / "ramp_low.meta") == f"{record}: empty record"
 
 
 def test_garbled_record_fails():
-    with pytest.raises(RecordError, match="not a number|fields"):
-        read_threshold(CASES / "ramp_garbled.txt", CASES / "ramp_low.meta")
+    record = CASES / "ramp_garbled.txt"
+    expected = f"{record}:4: not a number in '2.0000000e-09  1.20006#2e+00  0.0000000e+00  1.1500000e-01'"
+    assert refusal(record, CASES / "ramp_low.meta") == expected
 
 
 def test_unsettled_inputs_fail(tmp_path):
@@ -91,8 +101,7 @@ def test_unsettled_inputs_fail(tmp_path):
     data = np.loadtxt(record, skiprows=1)
     data[:, 3] += np.where(data[:, 0] < START_S, data[:, 0] * 1e3, 0.0)
     np.savetxt(record, data, header="time vmon flag gap", comments="")
-    with pytest.raises(RecordError, match="moved"):
-        read_threshold(record, meta)
+    assert refusal(record, meta) == f"{record}: comparator inputs moved 20 mV in the last us before the ramp"
 
 
 def test_main_prints_no_figure_for_a_broken_record(tmp_path, capsys):
@@ -115,16 +124,26 @@ def test_main_prints_both_ranges_and_their_split(tmp_path, capsys):
     assert split == pytest.approx(200 * 2 / 38, rel=0.03)
 
 
-@pytest.mark.parametrize("full_mvpp, half_mvpp", [(18.0, 18.9), (18.9, 18.0)])
-def test_rate_shift_is_taken_against_the_full_rate_reading(tmp_path, capsys, full_mvpp, half_mvpp):
-    for band in ("low", "high"):
+def figures(printed):
+    return [line for line in printed.splitlines() if " = " in line]
+
+
+def test_rate_shift_is_taken_against_the_full_rate_reading(tmp_path, capsys):
+    # Rise from 18.0 to 18.9 in the 2 MHz range and fall from 18.9 to 18.0 in the 20 MHz range.
+    # The sine fit over the last tone period reads 0.05 mV pp below each trip, so the shifts are
+    # 0.9 / 17.95 and 0.9 / 18.85, and a swapped denominator trades the two.
+    for band, full_mvpp, half_mvpp in (("low", 18.0, 18.9), ("high", 18.9, 18.0)):
         write_record(tmp_path, band, full_mvpp)
         write_record(tmp_path, f"{band}_half", half_mvpp)
     assert ramp_reading.main_rate(str(tmp_path)) == 0
-    printed = capsys.readouterr().out
-    shift = float(printed.split("rate_shift_low_pct = ")[1].split()[0])
-    assert shift == pytest.approx(100 * abs(half_mvpp - full_mvpp) / full_mvpp, rel=0.1)
-    assert "rate_shift_high_pct = " in printed
+    assert figures(capsys.readouterr().out) == [
+        "low_mvpp = 17.9501",
+        "low_half_rate_mvpp = 18.8501",
+        "rate_shift_low_pct = 5.014",
+        "high_mvpp = 18.8501",
+        "high_half_rate_mvpp = 17.9501",
+        "rate_shift_high_pct = 4.775",
+    ]
 
 
 def test_rate_without_the_half_rate_record_prints_no_shift(tmp_path, capsys):
@@ -152,5 +171,74 @@ def test_power_up_before_the_lead_in_is_left_out(tmp_path):
 def test_power_up_inside_the_lead_in_fails(tmp_path):
     record, meta = write_record(tmp_path, "low", 18.0, power_up=True)
     meta.write_text(meta.read_text().replace(f"start_s {START_S}", "start_s 1.5e-06"))
-    with pytest.raises(RecordError):
-        read_threshold(record, meta)
+    assert refusal(record, meta) == f"{record}: vmon swings 1.22 V, more than a ripple (columns swapped?)"
+
+
+# Command line
+
+def run_script(arguments, folder=None, cwd=ROOT):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder:
+        environment["SIGNOFF_DIR"] = str(folder)
+    print(f"running ramp_reading.py {' '.join(arguments)} in {cwd}", flush=True)
+    return subprocess.run([sys.executable, str(ROOT / "model" / "ramp_reading.py"), *arguments], cwd=cwd,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+def test_help_prints_the_usage(tmp_path):
+    result = run_script(["--help"], cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("usage: ramp_reading.py [-h] [--rate [RANGE ...]] [FOLDER]\n")
+    assert "--help/ramp_low" not in result.stdout
+    assert result.stderr == ""
+
+
+def test_unknown_option_is_refused(tmp_path):
+    result = run_script(["--folder", str(tmp_path)])
+    assert result.returncode == 2
+    assert result.stderr.endswith("ramp_reading.py: error: unrecognized arguments: --folder\n")
+    assert result.stdout == ""
+
+
+def test_post_line_reads_the_signoff_folder(tmp_path):
+    write_record(tmp_path, "low", 18.0)
+    write_record(tmp_path, "high", 20.0)
+    result = run_script([], folder=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout) == ["low_mvpp = 17.9501", "extra_edges_low = 0", "high_mvpp = 19.9500",
+                                      "extra_edges_high = 0", "range_split_pct = 10.554"]
+
+
+def test_without_a_folder_the_current_one_is_read(tmp_path):
+    write_record(tmp_path, "low", 18.0)
+    write_record(tmp_path, "high", 20.0)
+    result = run_script([], cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "reading ./ramp_low.txt" in result.stdout
+
+
+def test_folder_argument_is_read(tmp_path):
+    write_record(tmp_path, "low", 18.0)
+    result = run_script([str(tmp_path)])
+    assert result.returncode == 1
+    assert figures(result.stdout) == ["low_mvpp = 17.9501", "extra_edges_low = 0"]
+    assert result.stderr == f"error: high range: {tmp_path}/ramp_high.meta: no such file\n"
+
+
+@pytest.mark.parametrize("band", ["low", "high"])
+def test_rate_post_line_reads_one_range(tmp_path, band):
+    write_record(tmp_path, band, 18.0)
+    write_record(tmp_path, f"{band}_half", 18.9)
+    result = run_script(["--rate", band], folder=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout) == [f"{band}_mvpp = 17.9501", f"{band}_half_rate_mvpp = 18.8501",
+                                      f"rate_shift_{band}_pct = 5.014"]
+
+
+def test_rate_takes_a_folder_after_the_range(tmp_path):
+    write_record(tmp_path, "high", 18.0)
+    write_record(tmp_path, "high_half", 18.9)
+    result = run_script(["--rate", "high", str(tmp_path)])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "rate_shift_high_pct = 5.014" in result.stdout
+    assert "low" not in result.stdout

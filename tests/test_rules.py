@@ -41,6 +41,13 @@ def writer(shapes, cell="TOP"):
     return lambda path: write_gds(path, {cell: shapes})
 
 
+def wired(shapes):
+    # Add a lone narrow Metal1 square far from the pairs, because the wide-metal check requires Metal1
+    if any(layer == METAL[1] for layer, _ in shapes):
+        return shapes
+    return shapes + [(METAL[1], (-60.0, -60.0, -59.84, -59.84))]
+
+
 def write_gds(path, cells, children=()):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -96,22 +103,22 @@ FAMILIES = {
 }
 
 for key, family in FAMILIES.items():
-    case(f"{key} gap at limit", "wide_metal", writer(family_pair(family, gap=family.space)), {})
-    case(f"{key} gap below limit", "wide_metal", writer(family_pair(family)), {key: 1})
-    case(f"{key} width below threshold", "wide_metal", writer(family_pair(family, width=family.width - STEP)), {})
-    case(f"{key} width above threshold", "wide_metal", writer(family_pair(family, width=family.width + STEP)), {key: 1})
-    case(f"{key} run below threshold", "wide_metal", writer(family_pair(family, run=family.run - STEP)), {})
-    case(f"{key} run above threshold", "wide_metal", writer(family_pair(family, run=family.run + STEP)), {key: 1})
+    case(f"{key} gap at limit", "wide_metal", writer(wired(family_pair(family, gap=family.space))), {})
+    case(f"{key} gap below limit", "wide_metal", writer(wired(family_pair(family))), {key: 1})
+    case(f"{key} width below threshold", "wide_metal", writer(wired(family_pair(family, width=family.width - STEP))), {})
+    case(f"{key} width above threshold", "wide_metal", writer(wired(family_pair(family, width=family.width + STEP))), {key: 1})
+    case(f"{key} run below threshold", "wide_metal", writer(wired(family_pair(family, run=family.run - STEP))), {})
+    case(f"{key} run above threshold", "wide_metal", writer(wired(family_pair(family, run=family.run + STEP))), {key: 1})
     pitch = 8 * family.run + 20
     orders = []
     for index, order in enumerate(("wide left", "wide right", "wide below", "wide above")):
         orders += family_pair(family, order=order, origin=(index * pitch, 0.0))
-    case(f"{key} wide line on each side", "wide_metal", writer(orders), {key: 4})
+    case(f"{key} wide line on each side", "wide_metal", writer(wired(orders)), {key: 4})
 
 # Run set by a short wide line beside a long narrow one
 for short_run, expected in ((0.99, {}), (1.01, {"m2_e": 1})):
     short_wide = [(METAL[2], (0.0, 0.0, 0.2, 5.0)), (METAL[2], (0.43, 2.0, 1.21, 2.0 + short_run))]
-    case(f"m2_e short wide line run {short_run}", "wide_metal", writer(short_wide), expected)
+    case(f"m2_e short wide line run {short_run}", "wide_metal", writer(wired(short_wide)), expected)
 
 # Two wide lines give one pair
 case("m1_e two wide lines", "wide_metal", writer(line_pair(METAL[1], 0.6, 0.6, 0.21, 2.0)), {"m1_e": 1})
@@ -212,6 +219,30 @@ case("wide_metal named cell", "wide_metal", two_tops, {"m1_e": 1}, cell="RIPPLE_
 case("latchup named cell", "latchup", two_tops, {"lu_b": 1}, cell="RIPPLE_B")
 
 
+# Cells without the layers a check requires
+
+MISSING_LAYERS = {}
+GATPOLY = (5, 0)
+upper_metals = []
+for number in (2, 3, 4, 5):
+    upper_metals += family_pair(Family(METAL[number], 0.24, 0.39, 1.0, 0.2), origin=(number * 20.0, 0.0))
+upper_metals += family_pair(FAMILIES["tm2_br"], origin=(0.0, 50.0))
+for name, script, write, cell, message in (
+    ("latchup unrelated layer only", "latchup", writer([(GATPOLY, (0, 0, 1, 1))]), None,
+     "cell TOP has no shapes on the required layers Activ (1/0), pSD (14/0)"),
+    ("wide_metal unrelated layer only", "wide_metal", writer([(GATPOLY, (0, 0, 1, 1))]), None,
+     "cell TOP has no shapes on the required layer Metal1 (8/0)"),
+    ("latchup N+ without pSD", "latchup", writer(nplus(2, 0, 3, 1)), None,
+     "cell TOP has no shapes on the required layer pSD (14/0)"),
+    ("wide_metal upper metals without Metal1", "wide_metal", writer(upper_metals), None,
+     "cell TOP has no shapes on the required layer Metal1 (8/0)"),
+    ("latchup layers only in another cell", "latchup", two_tops, "RIPPLE_A",
+     "cell RIPPLE_A has no shapes on the required layers Activ (1/0), pSD (14/0)"),
+):
+    case(name, script, write, None, cell=cell)
+    MISSING_LAYERS[name] = f"{script}: error: {message}"
+
+
 # Runs
 
 def run(command):
@@ -273,6 +304,13 @@ def test_unreadable_input(outcomes, name):
     assert outcome.returncode == 2, report
     assert "error:" in outcome.stderr, report
     assert "= " not in outcome.stdout, report
+
+
+@pytest.mark.parametrize("name", sorted(MISSING_LAYERS))
+def test_missing_required_layer_is_named(outcomes, name):
+    outcome = outcomes[name]
+    assert outcome.returncode == 2, outcome.stdout + outcome.stderr
+    assert outcome.stderr.strip() == MISSING_LAYERS[name]
 
 
 def test_violations_are_listed(outcomes):

@@ -4,7 +4,7 @@
 
 * Supply, bias and controls with the hold released
 VDD vdd 0 {vdd}
-IIB ibias 0 10u
+IIB ibias 0 {ib}
 RIB ibias 0 10meg
 VRNG range 0 {range_v*vdd}
 VHOLD hold 0 0

@@ -2,8 +2,10 @@
 .option method=gear
 
 * Supply, bias and controls with the hold released
-VDD vdd 0 {vdd}
-IIB ibias 0 10u
+* The supply ramps from 0, because an operating point at full supply found a
+* state with the comparator's mirror off at one input level.
+VDD vdd 0 PWL(0 0 1u {vdd})
+IIB ibias 0 {ib}
 RIB ibias 0 10meg
 VRNG range 0 0
 VHOLD hold 0 0
@@ -21,8 +23,8 @@ CFLAG flag 0 50f
 set num_threads=1
 tran 20n 85u 0 20n
 let half = 0.5*vdd_vec
-meas tran gap_set find v(gap) when v(flag)=half rise=1
-meas tran gap_reset find v(gap) when v(flag)=half fall=1
+meas tran gap_set find v(gap) when v(flag)=half rise=1 td=5u
+meas tran gap_reset find v(gap) when v(flag)=half fall=1 td=5u
 let gap_set_mv = gap_set*1e3
 let gap_reset_mv = gap_reset*1e3
 print gap_set_mv gap_reset_mv

@@ -1,0 +1,2 @@
+* HIPRIM reference current at the IBIAS pin
+.param ib=10u
