@@ -2,9 +2,10 @@ HIPRIM supply ripple monitor
 ============================
 
 HIPRIM watches a 1.2 V rail and asserts FLAG while the ripple in a selected
-band is above its threshold, about 16 mV pp at the VMON pin at 27 C. The
+band is above its threshold, about 15 mV pp at the VMON pin at 27 C. The
 RANGE pin selects a band centred at 2 MHz or at 20 MHz. The threshold is made
-inside the macro and needs no trim: a replica detector that sees no signal
+inside the macro and is not trimmed (a trim per range is a later mode, not
+built yet): a replica detector that sees no signal
 tracks process, supply and temperature, and a tap on its resistor string sets
 the trip level. The macro is built on IHP SG13G2 with the kit's low-voltage
 MOS devices, rhigh, rppd and cap_cmim.
@@ -12,9 +13,10 @@ MOS devices, rhigh, rppd and cap_cmim.
 The rail is AC-coupled through a 2 pF MIM capacitor into a gm-C band-pass
 filter with a Q of about 2.5. Two gain stages follow, then the signal
 detector, whose drain falls as the tone grows. The comparator, with a
-hysteresis of about 2 mV pp referred to the pin, compares the detector's
+hysteresis of about 3 mV pp referred to the pin, compares the detector's
 string top with the replica's tap and drives FLAG. The hysteresis figure is
-the model bench's at tt, with the drawn core extracted.
+the threshold bench's at tt (threshold less the level at which FLAG falls
+again), with the drawn core extracted.
 
 Ports
 -----
@@ -89,7 +91,8 @@ detector keeps the timer cleared until VDD can bias the macro.
 
 FLAG rises within 5 us of a 40 mV pp tone at the 2 MHz centre and within
 1 us at the 20 MHz centre, and stays low for an 8 mV pp tone. Once set, FLAG
-stays high until the ripple falls about 2 mV pp below the threshold.
+stays high until the ripple falls about 3 mV pp below the threshold at tt
+(2.3 to 5.1 mV pp over the crossings, ``make crossings``).
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the
 VMON pin. Harmonics are filtered before the detector, so a 24 mV pp triangle
@@ -99,9 +102,9 @@ its peak-to-peak. Ripple outside the band is rejected
 
 The threshold is a bias current times an rppd and rhigh resistance, divided
 by the gain ahead of the detector, so it scales with IBIAS. With IBIAS at 0.9
-and 1.1 times its value, the threshold at tt moves from about 15.6 mV pp to
-14.7 and 16.6 mV pp (threshold bench, schematic netlists, ``make
-crossings``). If you derive IBIAS from a bandgap voltage across an
+and 1.1 times its value, the threshold at tt moves from 15.32 and 15.37 mV pp
+to 14.26 and 14.08 mV pp and to 16.48 and 16.74 mV pp (threshold bench, drawn
+core extracted, ``make crossings`` and ``make drift``). If you derive IBIAS from a bandgap voltage across an
 rppd resistor, the resistor's spread cancels. With IBIAS open, FLAG rises as
 soon as the hold ends, so a lost bias is visible.
 
@@ -354,10 +357,13 @@ noiseless tone set FLAG at the reading less 0.5 mV pp and stayed low at the
 reading less 0.65 mV pp. Those runs used the false-flag deck's steady-run
 settings and are not kept under ``runs/``. The model predicts the steady-state threshold.
 
-Over the crossings, the threshold stays within 13 to 25 mV pp in both ranges.
-The extracted figures below are from ``signoff run
-signoff/hiprim_crossings.toml`` and the schematic ones from ``make
-crossings`` (``runs/crossings.csv``).
+Over the crossings, the threshold stays within 13 to 25 mV pp in both ranges,
+except with IBIAS at 0.9 times at ff, 1.32 V, -40 C with bcs passives, the
+crossing nearest the lower bound, where it reads about 12 mV pp. That case
+stands open in ``signoff/pending``. The figures below are from ``make
+crossings`` (``runs/crossings.md`` and ``runs/crossings.csv``), with the drawn
+core extracted. ``signoff run signoff/hiprim_crossings.toml`` runs the cases
+that once failed again in CI.
 
 .. list-table::
    :header-rows: 1
@@ -365,31 +371,63 @@ crossings`` (``runs/crossings.csv``).
    * - Condition
      - Threshold, 2 MHz range
      - Threshold, 20 MHz range
+     - Hysteresis, 2 MHz / 20 MHz
      - Hold after power-up
    * - ss, 1.08 V, 125 C, bcs passives
-     - 20.55 mV pp (extracted)
-     - 19.81 mV pp (extracted)
-     - 8.02 us (extracted)
+     - 14.45 mV pp
+     - 14.53 mV pp
+     - 4.0 / 4.4 mV pp
+     - 8.0 us
    * - ff, 1.08 V, 125 C, wcs passives
-     - 23.75 mV pp (extracted)
-     - 23.57 mV pp (extracted)
-     - 20.90 us (extracted)
+     - 20.72 mV pp
+     - 21.49 mV pp
+     - 4.1 / 4.7 mV pp
+     - 20.9 us
+   * - ff, 1.08 V, 125 C, wcs passives, IBIAS at 1.1 times
+     - 23.20 mV pp
+     - 24.14 mV pp
+     - 4.5 / 5.1 mV pp
+     - 20.9 us
    * - ff, 1.32 V, -40 C, wcs passives
-     - 15.34 mV pp (schematic)
-     - 15.97 mV pp (schematic)
-     - 20.88 us (extracted)
+     - 19.63 mV pp
+     - 20.21 mV pp
+     - 2.4 / 2.8 mV pp
+     - 20.9 us
+   * - ff, 1.32 V, -40 C, bcs passives
+     - 13.45 mV pp
+     - 13.12 mV pp
+     - 2.3 / 2.6 mV pp
+     - 10.7 us
+   * - tt, 1.2 V, -40 C
+     - 16.28 mV pp
+     - 16.38 mV pp
+     - 2.4 / 2.7 mV pp
+     - 14.0 us
+   * - tt, 1.2 V, -40 C, IBIAS at 0.9 times
+     - 14.96 mV pp
+     - 14.83 mV pp
+     - 2.3 / 2.7 mV pp
+     - 14.0 us
    * - tt, IBIAS at 0.9 times
-     - 14.73 mV pp (schematic)
-     - 14.42 mV pp (schematic)
-     -
+     - 14.26 mV pp
+     - 14.08 mV pp
+     - 2.8 / 3.1 mV pp
+     - 13.0 us
    * - tt, IBIAS at 1.1 times
-     - 16.56 mV pp (schematic)
-     - 16.60 mV pp (schematic)
+     - 16.48 mV pp
+     - 16.74 mV pp
+     - 2.9 / 3.2 mV pp
+     - 13.0 us
+   * - ff, 1.32 V, -40 C, bcs passives, IBIAS at 0.9 times
+     - 12.54 mV pp, below the window
+     - 12.02 mV pp, below the window
+     - 2.3 / 2.6 mV pp
      -
    * - tt, IBIAS open
-     - FLAG rises at 13.0 us, as the hold ends (schematic)
+     - FLAG rises at 13.0 us, as the hold ends
      -
      -
+     - 13.0 us
 
 The drawn cells have rows of their own, simulated extracted at the three
 corners (``signoff run signoff/CELL.toml``). The detector pair and the
@@ -424,8 +462,106 @@ comparator run nominal devices, so their figures show what the layout adds.
      - -0.06 mV
      - -0.16 mV
 
+Threshold over temperature and supply
+-------------------------------------
+
+A part trimmed at 27 C and 1.2 V keeps its threshold only as well as the
+untrimmed threshold follows its own 27 C, 1.2 V value over temperature and
+supply. The table gives that value for each process, with its passives
+corner, and the threshold at -40 and 125 C with 1.08 and 1.32 V as a ratio
+of it, for the circuit of this release (after) and for the one before the
+filter and gain stages were flattened over temperature (before). The aim is
+0.88 to 1.12. The figures come from ``make drift`` (``runs/drift.txt`` and
+``runs/drift_landed.txt``, threshold bench, drawn core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Condition
+     - Before, 2 MHz / 20 MHz
+     - After, 2 MHz / 20 MHz
+   * - tt, typical passives
+     - 27 C, 1.2 V (mV pp)
+     - 15.84 / 15.91
+     - 15.32 / 15.37
+   * - tt, typical passives
+     - -40 C, 1.08 V (ratio)
+     - 0.953 / 0.995
+     - 1.117 / 1.117
+   * - tt, typical passives
+     - -40 C, 1.32 V (ratio)
+     - 0.870 / 0.898
+     - 1.029 / 1.035
+   * - tt, typical passives
+     - 125 C, 1.08 V (ratio)
+     - 1.358 / 1.303
+     - 1.110 / 1.121
+   * - tt, typical passives
+     - 125 C, 1.32 V (ratio)
+     - 1.217 / 1.155
+     - 0.991 / 0.998
+   * - ss, wcs passives
+     - 27 C, 1.2 V (mV pp)
+     - 16.24 / 16.79
+     - 16.88 / 17.52
+   * - ss, wcs passives
+     - -40 C, 1.08 V (ratio)
+     - 0.987 / 1.043
+     - 1.165 / 1.165
+   * - ss, wcs passives
+     - -40 C, 1.32 V (ratio)
+     - 0.879 / 0.905
+     - 1.048 / 1.058
+   * - ss, wcs passives
+     - 125 C, 1.08 V (ratio)
+     - 1.368 / 1.344
+     - 1.097 / 1.095
+   * - ss, wcs passives
+     - 125 C, 1.32 V (ratio)
+     - 1.162 / 1.105
+     - 0.934 / 0.936
+   * - ff, bcs passives
+     - 27 C, 1.2 V (mV pp)
+     - 15.35 / 14.88
+     - 13.49 / 13.10
+   * - ff, bcs passives
+     - -40 C, 1.08 V (ratio)
+     - 0.921 / 0.964
+     - 1.071 / 1.072
+   * - ff, bcs passives
+     - -40 C, 1.32 V (ratio)
+     - 0.854 / 0.884
+     - 0.997 / 1.001
+   * - ff, bcs passives
+     - 125 C, 1.08 V (ratio)
+     - 1.435 / 1.368
+     - 1.188 / 1.218
+   * - ff, bcs passives
+     - 125 C, 1.32 V (ratio)
+     - 1.310 / 1.240
+     - 1.079 / 1.103
+
+At 1.32 V every ratio lies between 0.934 and 1.103. At 1.08 V three cases
+are still above 1.12, because the chain's gain falls with the supply: from
+1.2 to 1.08 V at tt and 27 C the filter's gain falls 2.3 %, each gain
+stage's 2.5 % and the tap offset 2.6 %, and the threshold rises 5.7 % (model
+bench). This stands open in ``signoff/pending``.
+
+The model bench at tt and 1.2 V gives each part's share of the drift, in
+log percent of the threshold (``runs/drift.txt`` and
+``runs/drift_landed.txt``, 2 MHz range). At 125 C the filter's centre gain,
+the two stages, the detector's conversion and the tap give +1.5, -0.4, -0.6,
++10.0 and -10.2 after (+1.5 in all), against +10.9, +5.7, +4.9, +10.5 and
+-10.5 before (+22.6 in all), so the tap's fall offsets the detector's
+conversion and the chain no longer adds to it.
+
 False flags
 -----------
+
+The false-flag record was made on the circuit before its filter and gain
+stages were flattened over temperature, and was not run again, so its
+figures describe that circuit. The method holds for this one.
 
 The model predicts, for one part, the probability that FLAG sets within a
 record under a steady tone below its threshold. The detected amplitude moves

@@ -540,6 +540,23 @@ Centring with the tap
    same ff corner at -40 C and 1.32 V reads 13.12 mV pp with bcs passives
    and 20.21 with wcs.
 
+Operating point at slow_cold with the flattened chain (open)
+   In CI the ac and noise benches' full-supply operating point at slow_cold
+   diverged to NaN (``signoff run signoff/hiprim.toml``, drawn core
+   extracted), so centre and Q at slow_cold went unmeasured. Run alone in a
+   tree of the landed circuit, the new filter, the new gain stages and the
+   new tap each converge, while any two of them together fail. Tried on the
+   failing deck: the pseudo-transient operating point with the supplies
+   ramped (10 and 20 us at 1 to 50 ns steps, 100 us and 1 ms at coarser
+   steps), gmin and source stepping with 50 steps, gmin 1e-10, rshunt
+   1e8, reltol 1e-3 in place of 1e-2, no KLU, and each subset of the hold's
+   nodesets. Without nodesets and with reltol 1e-3 the 2 MHz range
+   converged and the 20 MHz range did not, and with the nodesets the other
+   way round. The same settings converged at tt and fast_hot. The model
+   bench at slow_cold (``make model-corners``), which simulates the blocks
+   apart, gives centres of 1.780 and 18.01 MHz and Q of 2.418 and 2.348,
+   inside row 4 and the Q bound. The four rows stand in ``signoff/pending``.
+
 Threshold bench at a high centre
    The 20 MHz centre at tt and -40 C is 21.77 MHz, above the 6.7 % that the
    step limit of a 32nd of the nominal period serves, and the bench ended
