@@ -114,48 +114,45 @@ Characteristics
 The table gives every figure of the specification and of the project's own
 rows as its minimum, typical and maximum over the corners tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C,
-passives bcs). The typical value is the one at tt. The schematic column runs
-every block as a schematic with estimated wire loads. The extracted column
-runs the detector pair, the replica tap and the comparator extracted from
-their layouts and the other blocks as schematics. The model column is the
+passives bcs). The typical value is the one at tt. The extracted column runs
+the detector pair, the replica tap and the comparator extracted from their
+layouts and the other blocks as schematics. The model column is the
 behavioural model of ``model/``, fitted to block simulations at each corner.
+Schematic-only runs were not made for this circuit. At slow_cold the ac and
+noise benches found no operating point, so centre, Q and noise have no
+extracted value there; those rows stand open in ``signoff/pending``.
 "Sources of the figures" below gives the command behind each column.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 15 15 15 21
+   :widths: 32 15 18 18 23
 
    * - Figure
      - Limit
-     - Schematic min / typ / max
      - Extracted min / typ / max
      - Model min / typ / max
      - Figure printed, unit
 
    * - Set time, 40 mV pp at the 2 MHz centre (rows 1, 2)
      - at most 5 us
-     - 1.03 / 1.03 / 1.25
-     - 1.04 / 1.04 / 1.27
+     - 1.02 / 1.02 / 1.32
      - no model figure
      - flag_low.set_us, us
 
    * - Stays low, 8 mV pp at the 2 MHz centre (rows 1, 2)
      - at least 10 us
      - 10.5 / 10.5 / 10.5
-     - 10.5 / 10.5 / 10.5
      - no model figure
      - flag_low.quiet_us, us (the run's length)
 
    * - Set time, 40 mV pp at the 20 MHz centre (rows 1, 2)
      - at most 1 us
-     - 0.174 / 0.174 / 0.214
-     - 0.184 / 0.184 / 0.228
+     - 0.181 / 0.181 / 0.224
      - no model figure
      - flag_high.set_us, us
 
    * - Stays low, 8 mV pp at the 20 MHz centre (rows 1, 2)
      - at least 2 us
-     - 2.1 / 2.1 / 2.1
      - 2.1 / 2.1 / 2.1
      - no model figure
      - flag_high.quiet_us, us (the run's length)
@@ -163,111 +160,101 @@ behavioural model of ``model/``, fitted to block simulations at each corner.
    * - Stays low, 60 mV pp at 200 kHz, 2 MHz range (row 3)
      - at least 20 us
      - 20.5 / 20.5 / 20.5
-     - 20.5 / 20.5 / 20.5
      - no model figure
      - reject_low.quiet_below_us, us
 
    * - Stays low, 60 mV pp at 20 MHz, 2 MHz range (row 3)
      - at least 10 us
      - 10.5 / 10.5 / 10.5
-     - 10.5 / 10.5 / 10.5
      - no model figure
      - reject_low.quiet_above_us, us
 
-   * - Stays low, 60 mV pp at 2 and 200 MHz, 20 MHz range (row 3)
+   * - Stays low, 60 mV pp at 2 MHz, 20 MHz range (row 3)
      - at least 2 us
      - 2.1 / 2.1 / 2.1
+     - no model figure
+     - reject_high.quiet_below_us, us
+
+   * - Stays low, 60 mV pp at 200 MHz, 20 MHz range (row 3)
+     - at least 2 us
      - 2.1 / 2.1 / 2.1
      - no model figure
-     - reject_high, us
+     - reject_high.quiet_above_us, us
 
    * - Centre, 2 MHz range (row 4)
      - 1.3 to 3.1 MHz
-     - 1.823 / 1.993 / 2.101
-     - 1.823 / 1.993 / 2.101
-     - 1.808 / 1.976 / 2.085
+     - no value at slow_cold; 2.011 at tt, 2.246 at fast_hot
+     - 1.780 / 2.011 / 2.253
      - ac.centre_low_mhz; model.centre_low_mhz, MHz
 
    * - Centre, 20 MHz range (row 4)
      - 13 to 31 MHz
-     - 18.85 / 20.34 / 21.11
-     - 18.85 / 20.34 / 21.11
-     - 18.44 / 19.78 / 20.32
+     - no value at slow_cold; 20.10 at tt, 21.84 at fast_hot
+     - 18.01 / 19.74 / 21.26
      - ac.centre_high_mhz; model.centre_high_mhz, MHz
 
    * - Filter Q, 2 MHz range
      - at least 1.5
-     - 2.28 / 2.59 / 2.67
-     - 2.28 / 2.59 / 2.67
-     - 2.16 / 2.46 / 2.57
+     - no value at slow_cold; 2.51 at tt, 2.30 at fast_hot
+     - 2.26 / 2.46 / 2.46
      - ac.q_low; model.q_low
 
    * - Filter Q, 20 MHz range
      - at least 1.5
-     - 2.45 / 2.61 / 2.61
-     - 2.45 / 2.61 / 2.61
-     - 2.44 / 2.60 / 2.60
+     - no value at slow_cold; 2.58 at tt, 2.47 at fast_hot
+     - 2.35 / 2.57 / 2.57
      - ac.q_high; model.q_high
 
    * - Threshold sigma, 30 mismatch samples at slow_cold, 2 MHz range (row 5)
      - at most 2 mV pp, stretch 1
-     - not run
-     - - / 0.69 / -
+     - - / 0.98 / -
      - no model figure
      - threshold.low_mvpp, mV pp
 
    * - Threshold sigma, 30 mismatch samples at slow_cold, 20 MHz range (row 5)
      - at most 2 mV pp, stretch 1
-     - not run
-     - - / 0.73 / -
+     - - / 0.97 / -
      - no model figure
      - threshold.high_mvpp, mV pp
 
    * - Supply current with IBIAS, tt (row 6)
      - at most 500 uA
-     - - / 301.3 / -
-     - - / 301.2 / -
+     - - / 314.5 / -
      - no model figure
      - supply.idd_ua, uA
 
    * - Model against transistors, larger range difference (row 7)
      - at most 3 mV pp at tt
      - not run
-     - not run
-     - 0.51 / 0.51 / 0.80
+     - 0.77 / 0.77 / 1.01
      - model.error_mvpp, mV pp
 
    * - Input-referred noise, 2 MHz range (stretch)
      - at most 300 uV rms
-     - 92 / 103 / 126
-     - 92 / 104 / 127
-     - 93 / 106 / 131
+     - no value at slow_cold; 85 at tt, 93 at fast_hot
+     - 82 / 86 / 96
      - noise.low_uvrms; model.noise_low_uvrms, uV rms
 
    * - Input-referred noise, 20 MHz range (stretch)
      - at most 300 uV rms
-     - 220 / 240 / 279
-     - 219 / 239 / 279
-     - 218 / 237 / 277
+     - no value at slow_cold; 205 at tt, 218 at fast_hot
+     - 200 / 202 / 214
      - noise.high_uvrms; model.noise_high_uvrms, uV rms
 
    * - Ring-down after ten periods, 2 MHz range
      - at most 0.1
-     - 0.0005 / 0.0012 / 0.0015
-     - 0.0005 / 0.0011 / 0.0015
+     - 0.0002 / 0.0006 / 0.0009
      - no model figure
      - ring.decay_low
 
    * - Ring-down after ten periods, 20 MHz range
      - at most 0.1
-     - 0.0007 / 0.0009 / 0.0013
-     - 0.0007 / 0.0009 / 0.0013
+     - 0.0004 / 0.0005 / 0.0007
      - no model figure
      - ring.decay_high
 
    * - Start-up with RANGE edges, FLAG low
      - at least 60 us
-     - 61 / 61 / 61
      - 61 / 61 / 61
      - no model figure
      - startup.quiet_us, us (the run's length)
@@ -275,55 +262,47 @@ behavioural model of ``model/``, fitted to block simulations at each corner.
    * - Start-up to ready
      - at most 50 us
      - 10.3 / 13.0 / 16.9
-     - 10.3 / 13.0 / 16.9
      - no model figure
      - startup.ready_us, us
 
    * - Threshold, 2 MHz range
      - 13 to 25 mV pp
-     - 15.54 / 15.54 / 19.68
-     - 15.83 / 15.83 / 20.11
-     - 15.86 / 15.94 / 19.62
+     - 14.56 / 15.32 / 19.66
+     - 13.85 / 15.05 / 19.17
      - threshold.low_mvpp; model.predicted_low_mvpp, mV pp
 
    * - Threshold, 20 MHz range
      - 13 to 25 mV pp
-     - 15.45 / 15.45 / 17.92
-     - 15.91 / 15.91 / 18.45
-     - 15.40 / 15.40 / 17.84
+     - 14.45 / 15.37 / 20.41
+     - 13.44 / 14.60 / 19.42
      - threshold.high_mvpp; model.predicted_high_mvpp, mV pp
 
    * - Split of the two ranges' thresholds
      - at most 10 %
-     - 0.6 / 0.6 / 9.4
-     - 0.5 / 0.5 / 8.8
+     - 0.3 / 0.3 / 3.8
      - no model figure
-     - threshold.range_split_pct, % (8.6 at fast_hot and 8.8 at slow_cold extracted)
+     - threshold.range_split_pct, %
 
    * - FLAG edges after the first rise during the ramp
      - 0
-     - 0 / 0 / 0
      - 0 / 0 / 0
      - no model figure
      - threshold.extra_edges_low and _high
 
    * - Reading moved by halving the ramp rate, 2 MHz range, tt
      - at most 2 %
-     - - / 1.18 / -
-     - - / 1.14 / -
+     - - / 1.16 / -
      - no model figure
      - threshold_rate_low.rate_shift_low_pct, %
 
    * - Reading moved by halving the ramp rate, 20 MHz range, tt
      - at most 2 %
-     - - / 1.40 / -
-     - - / 1.46 / -
+     - - / 1.49 / -
      - no model figure
      - threshold_rate_high.rate_shift_high_pct, %
 
    * - Hold after power-up
      - 7 to 22 us
-     - 10.3 / 13.0 / 16.9
      - 10.3 / 13.0 / 16.9
      - no model figure
      - startup.hold_us, us
@@ -331,39 +310,40 @@ behavioural model of ``model/``, fitted to block simulations at each corner.
    * - FLAG low on a 100 us supply ramp
      - at least 140 us
      - 140.5 / 140.5 / 140.5
-     - 140.5 / 140.5 / 140.5
      - no model figure
      - startup_slow.quiet_us, us (the run's length)
 
    * - Hysteresis at the pin, 2 MHz range
      - none
-     - not run
-     - not run
-     - 1.22 / 2.02 / 3.92
-     - model: threshold less release, mV pp
+     - 2.43 / 2.81 / 3.91
+     - 1.43 / 1.86 / 2.67
+     - threshold.hysteresis_low_mvpp; model: threshold less release, mV pp
 
    * - Hysteresis at the pin, 20 MHz range
      - none
-     - not run
-     - not run
-     - 1.29 / 1.96 / 3.56
-     - model: threshold less release, mV pp
+     - 2.81 / 3.17 / 4.24
+     - 1.45 / 1.81 / 2.59
+     - threshold.hysteresis_high_mvpp; model: threshold less release, mV pp
+
 
 The threshold figures are readings of a slow amplitude ramp, taken at the
 first rise of FLAG. A steady tone sets FLAG slightly lower. Halving the ramp's
-rate lowers the reading by 1.1 to 1.5 % at tt (benches threshold_rate_low
-and threshold_rate_high, drawn core extracted). In the 20 MHz range at tt, schematic netlists, a steady
-noiseless tone set FLAG at the reading less 0.5 mV pp and stayed low at the
-reading less 0.65 mV pp. Those runs used the false-flag deck's steady-run
-settings and are not kept under ``runs/``. The model predicts the steady-state threshold.
+rate moves the reading by 1.16 and 1.49 % at tt (benches threshold_rate_low
+and threshold_rate_high, drawn core extracted). The hysteresis figures are
+the threshold bench's: after the ramp the tone falls at twice the ramp's
+rate until FLAG falls, and the hysteresis is the reading less the amplitude
+at that fall. The model predicts the steady-state threshold and its own
+hysteresis from the comparator's trip points.
 
 Over the crossings, the threshold stays within 13 to 25 mV pp in both ranges,
 except with IBIAS at 0.9 times at ff, 1.32 V, -40 C with bcs passives, the
 crossing nearest the lower bound, where it reads about 12 mV pp. That case
 stands open in ``signoff/pending``. The figures below are from ``make
 crossings`` (``runs/crossings.md`` and ``runs/crossings.csv``), with the drawn
-core extracted. ``signoff run signoff/hiprim_crossings.toml`` runs the cases
-that once failed again in CI.
+core extracted, except the row with IBIAS at 0.9 times at ff, 1.32 V,
+-40 C, bcs, which was added to the record after it was made and comes from
+``signoff run signoff/hiprim_crossings.toml`` in the CI run of commit
+8e72d69. That configuration runs the cases that once failed again in CI.
 
 .. list-table::
    :header-rows: 1
@@ -556,6 +536,48 @@ the two stages, the detector's conversion and the tap give +1.5, -0.4, -0.6,
 -10.5 before (+22.6 in all), so the tap's fall offsets the detector's
 conversion and the chain no longer adds to it.
 
+Interferers and ripple on VDD
+-----------------------------
+
+A strong tone outside the band still adds a little to the detected
+amplitude, because the second-order filter passes a few percent of it.
+With 60 mV pp at a tenth of the centre in either range, or at ten times the
+2 MHz centre, a tone at the centre set FLAG within 50 us from 0.95 of the tt
+threshold reading, and left it low at 0.90, so such an interferer lowers the
+threshold by 5 to 10 %, about 0.7 to 1.5 mV pp. With 60 mV pp at 200 MHz in
+the 20 MHz range, FLAG set only at the reading itself. A steady tone alone
+at 0.95 of the reading leaves FLAG low for 100 us (``make steady-tones``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range and interferer
+     - Lowest tone that set FLAG
+     - Highest tone that left FLAG low
+   * - 2 MHz range, 60 mV pp at 200 kHz
+     - 14.19 mV pp (0.95)
+     - 13.45 mV pp (0.90)
+   * - 2 MHz range, 60 mV pp at 20 MHz
+     - 14.08 mV pp (0.95)
+     - 13.33 mV pp (0.90)
+   * - 20 MHz range, 60 mV pp at 2 MHz
+     - 14.03 mV pp (0.95)
+     - 13.29 mV pp (0.90)
+   * - 20 MHz range, 60 mV pp at 200 MHz
+     - 14.77 mV pp (1.00)
+     - 13.97 mV pp (0.95)
+
+The tone amplitudes are measured at the pin, and the fractions are of the
+threshold bench's reading at tt on schematic netlists, 14.82 and 14.71 mV pp
+(``make two-tone``, ``runs/two_tone.csv``, 50 us a run).
+
+VDD is a quiet analog rail. A tone on VDD at the centre with VMON quiet set
+FLAG from 200 mV pp in the 2 MHz range (150 mV pp left it low) and from
+80 mV pp in the 20 MHz range (60 mV pp left it low), against 60 and 80 mV pp
+before the replica gate took VBP through a filter (``make vdd-tone``,
+``runs/vdd_tone.csv``, tt, schematic netlists, 50 us a run, tones of 20, 40,
+60, 80, 100, 150 and 200 mV pp).
+
 False flags
 -----------
 
@@ -624,16 +646,12 @@ Plots
 -----
 
 The plots are drawn by ``scripts/plot_datasheet.py`` with the label "CI run
-of commit 7af8b73", as ``make datasheet-plots`` draws them, from the folder
+of commit 8e72d69", as ``make datasheet-plots`` draws them, from the folder
 that ``signoff run signoff/hiprim.toml`` left in ``build/signoff/hiprim`` in
-the CI run of commit 7af8b73, and from ``runs/crossings.csv``, whose
-threshold runs predate the ring and ramp on one power-up. Each names its run
-in its caption.
-
-.. figure:: datasheet/filter_response.png
-
-   Gain from the VMON pin to the band-pass output in both ranges at the three
-   corners (bench ac).
+the CI run of commit 8e72d69, and from ``runs/crossings.csv``. Each names its
+run in its caption. The filter's response plot needs the ac bench at all
+three corners, and at slow_cold that bench found no operating point, so the
+plot was not drawn for this circuit.
 
 .. figure:: datasheet/threshold_corners.png
 
@@ -655,7 +673,7 @@ in its caption.
 
 .. figure:: layout_hiprim_replica_tap.png
 
-   hiprim_replica_tap, 23.9 x 183.1 um.
+   hiprim_replica_tap, 24.0 x 182.2 um.
 
 .. figure:: layout_hiprim_comparator.png
 
@@ -673,11 +691,8 @@ Sources of the figures
    * - Column
      - Command
      - Netlists
-   * - Schematic
-     - ``signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0``; for the threshold and ramp-rate benches, on commit 7af8b73
-     - every block as a schematic with estimated wire loads
    * - Extracted
-     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on a clean clone of commit 7af8b73 for the threshold, split, ramp-rate and model-error figures and the crossings' thresholds, with the ring and the ramp on one power-up; the other figures are those of the clean-clone runs of commits 165bc19, 2f72c48 and c28a7fb, which 7af8b73 gave again to the digits shown
+     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on a clean clone of commit 8e72d69
      - drawn core extracted, other blocks as schematics
    * - Model at tt
      - the model bench, ``python3 -m model.bench``, in the same CI run
@@ -686,8 +701,14 @@ Sources of the figures
      - ``make model-corners`` (``runs/model_corners.txt``)
      - drawn core extracted
    * - Crossings
-     - ``signoff run signoff/hiprim_crossings.toml`` in CI, and ``make crossings``
-     - extracted core in CI, schematics in ``make crossings``
+     - ``make crossings`` (``signoff run signoff/records/crossings.toml``), and ``signoff run signoff/hiprim_crossings.toml`` in CI
+     - drawn core extracted
+   * - Drift
+     - ``make drift`` (``signoff run signoff/records/drift.toml``)
+     - drawn core extracted
+   * - Two tones, VDD tones, steady tones
+     - ``make two-tone``, ``make vdd-tone``, ``make steady-tones``
+     - schematics
    * - False flags
      - ``make false-flags``
      - schematics

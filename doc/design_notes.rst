@@ -566,6 +566,15 @@ Threshold bench at a high centre
    18 minutes at tt and -40 C, and the stop is now set again after the
    reset (3.5 minutes).
 
+CI with the flattened chain
+   ``.ci/run`` on a clean clone of commit 8e72d69 took 2137 s on 8 cores,
+   with ``make vdd-tone`` and ``make steady-tones`` running on two cores
+   beside it (hiprim 1613 s, hiprim_crossings 441 s). The threshold bench
+   now reads the release level after each ramp, and the crossings
+   configuration runs five more threshold cases, two of them cold with a
+   second pass in the 20 MHz range. The run of commit 79a4cdb, alone on
+   the machine until its last minutes, took 2101 s.
+
 Model
 -----
 

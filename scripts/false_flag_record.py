@@ -84,7 +84,8 @@ def read_sigmas(path, corner="slow_cold"):
         with open(path, newline="") as handle:
             for row in csv.DictReader(handle):
                 for band in ("low", "high"):
-                    if row.get("row") == f"threshold_sigma_{band}" and row.get("where") == corner:
+                    # The run writes the corner as "slow_cold, sigma of 30 samples"
+                    if row.get("row") == f"threshold_sigma_{band}" and row.get("where", "").split(",")[0] == corner:
                         sigmas[band] = float(row["value"])
     except ValueError as error:
         raise ParameterError(f"{path}: {error}") from None

@@ -60,12 +60,10 @@ VDD_TONES_MVPP = (20, 40, 60, 80, 100, 150, 200)
 TWO_TONE_WINDOW_S = 50e-6
 
 
-def steady_deck(bench):
-    """A flag deck holding one tone for 100 us at an amplitude set from a reading."""
-    band, amplitude = STEADY[bench]
+def deck_head(band):
+    """Fixture, macro and the ring that finds the centre, for one range."""
     range_value, nominal = (0, 2e6) if band == "low" else (1, 20e6)
-    return f"""* HIPRIM steady tone, {band} range, {amplitude:.3f} mV pp
-.include benches/fixture.inc
+    return f""".include benches/fixture.inc
 .include netlists/hiprim.spice
 .param range_v={range_value}
 VRNG rsrc 0 PWL(0 {{range_v*vdd*op_on}} {{ramp_s}} {{range_v*vdd}})
@@ -77,7 +75,14 @@ set nominal = {nominal}
 set start_lead = 4e-6
 .endc
 .include benches/ring_centre.ctl
-.control
+"""
+
+
+def steady_deck(bench):
+    """A flag deck holding one tone for 100 us at an amplitude set from a reading."""
+    band, amplitude = STEADY[bench]
+    return f"""* HIPRIM steady tone, {band} range, {amplitude:.3f} mV pp
+{deck_head(band)}.control
 set tone_hz = $centre
 set tone_mvpp = {amplitude:.4f}
 set window = 100e-6
@@ -96,21 +101,8 @@ echo "asked_mvpp = {amplitude:.4f}"
 def two_tone_deck(bench):
     """A flag deck holding a tone at the centre beside an interferer or a VDD tone."""
     band, tone, ratio, interferer, vdd_tone = TWO_TONE[bench]
-    range_value, nominal = (0, 2e6) if band == "low" else (1, 20e6)
     return f"""* HIPRIM two tones, {band} range
-.include benches/fixture.inc
-.include netlists/hiprim.spice
-.param range_v={range_value}
-VRNG rsrc 0 PWL(0 {{range_v*vdd*op_on}} {{ramp_s}} {{range_v*vdd}})
-.options klu
-.save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.topr) v(xdut.hold) v(xdut.v1) v(since) v(held)
-.control
-set num_threads=1
-set nominal = {nominal}
-set start_lead = 4e-6
-.endc
-.include benches/ring_centre.ctl
-.control
+{deck_head(band)}.control
 set tone_hz = $centre
 set tone_mvpp = {tone:.4f}
 let inter_hz = {ratio}*$centre

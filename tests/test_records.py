@@ -30,9 +30,9 @@ def dry_run(target):
 # False-flag sigmas come from a run
 
 VALUES = """row,where,value,unit,netlist
-threshold_sigma_low,slow_cold,0.69,mV pp,schematic
-threshold_sigma_high,slow_cold,0.733,mV pp,schematic
-threshold_sigma_low,tt,0.5,mV pp,schematic
+threshold_sigma_low,"slow_cold, sigma of 30 samples",0.69,mV pp,schematic
+threshold_sigma_high,"slow_cold, sigma of 30 samples",0.733,mV pp,schematic
+threshold_sigma_low,"tt, sigma of 30 samples",0.5,mV pp,schematic
 """
 
 

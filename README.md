@@ -13,50 +13,53 @@ The rail reaches the filter through a 2 pF MIM coupler. The band-pass filter is 
 
 ## Results
 
-The macro's figures come from three kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell below gives the schematic figure, then the extracted-core figure, then the model's figure where the model makes one. The schematic figures are from `signoff sim signoff/hiprim.toml BENCH --corner CORNER --schematic --samples 0`, with every block as a schematic; those of the threshold and ramp-rate benches were run again on commit 7af8b73. The drawn cells' schematics carry no estimated wire loads, and the other blocks' schematics do. The extracted-core figures are from `signoff run signoff/hiprim.toml` in CI (`.ci/run` on a clean clone of commit 7af8b73, in 1324 s, where the threshold benches find the centre and ramp the tone on one power-up; its threshold, split, ramp-rate and model-error figures and the crossings' thresholds are new, and every other figure is the one that the CI runs of commits 165bc19, 2f72c48 and c28a7fb gave, to the digits shown) where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics. The sign-off command labels such mixed runs "schematic" in its tables. The model's figures come from the model bench (`python3 -m model.bench`), which fits the Python model to block simulations with the drawn core extracted: at tt in the same CI run, and at slow_cold and fast_hot from `make model-corners` (`runs/model_corners.txt`). The bench names a deck under `benches/`. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum and its source.
+The macro's figures come from two kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell gives the extracted-core figure, then the model's figure where the model makes one. The extracted-core figures are from `signoff run signoff/hiprim.toml`, run by `.ci/run` on a clean clone of commit 8e72d69, where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics (the sign-off command labels such mixed runs "schematic" in its tables). The model's figures come from the model bench (`python3 -m model.bench`), which fits the Python model to block simulations with the drawn core extracted: at tt in the same CI run, and at slow_cold and fast_hot from `make model-corners` (`runs/model_corners.txt`). Schematic-only runs of every bench were not made for this circuit. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum and its source.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| 1, 2: set time, 40 mV pp at the 2 MHz centre | at most 5 us | 1.03 / 1.04 us | 1.17 / 1.17 us | 1.25 / 1.27 us | flag_low |
-| 1, 2: stays low, 8 mV pp at the 2 MHz centre | at least 10 us | 10.5 / 10.5 us (run length) | 10.5 / 10.5 us | 10.5 / 10.5 us | flag_low |
-| 1, 2: set time, 40 mV pp at the 20 MHz centre | at most 1 us | 0.174 / 0.184 us | 0.193 / 0.204 us | 0.214 / 0.228 us | flag_high |
-| 1, 2: stays low, 8 mV pp at the 20 MHz centre | at least 2 us | 2.1 / 2.1 us (run length) | 2.1 / 2.1 us | 2.1 / 2.1 us | flag_high |
-| 3: stays low, 60 mV pp at 200 kHz and 20 MHz, 2 MHz range | at least 20 and 10 us | 20.5 and 10.5 us in both | the same | the same | reject_low |
-| 3: stays low, 60 mV pp at 2 MHz and 200 MHz, 20 MHz range | at least 2 us | 2.1 and 2.1 us in both | the same | the same | reject_high |
-| 4: centre, 2 MHz range | 1.3 to 3.1 MHz | 1.993 / 1.993 / 1.976 MHz | 1.823 / 1.823 / 1.808 MHz | 2.101 / 2.101 / 2.085 MHz | ac; model |
-| 4: centre, 20 MHz range | 13 to 31 MHz | 20.34 / 20.34 / 19.78 MHz | 18.85 / 18.85 / 18.44 MHz | 21.11 / 21.11 / 20.32 MHz | ac; model |
-| filter Q, 2 MHz and 20 MHz ranges | at least 1.5 | 2.59, 2.61 / the same / 2.46, 2.60 | 2.67, 2.54 / the same / 2.57, 2.48 | 2.28, 2.45 / the same / 2.16, 2.44 | ac; model |
-| 5: threshold sigma, 30 samples, 2 MHz and 20 MHz ranges | at most 2 mV pp (stretch 1) | | not run / 0.69 and 0.73 mV pp | | threshold |
-| 6: supply current, IBIAS included | at most 500 uA | 301.3 / 301.2 uA | | | supply |
-| 7: model against transistors, larger of the two ranges | at most 3 mV pp | 0.51 mV pp | 0.80 mV pp | 0.62 mV pp | model |
-| stretch: input-referred noise, 2 MHz and 20 MHz ranges | at most 300 uV rms | 103 and 240 / 104 and 239 / 106 and 237 uV | 92 and 220 / 92 and 219 / 93 and 218 uV | 126 and 279 / 127 and 279 / 131 and 277 uV | noise; model |
-| ring-down ten periods after a kick, 2 MHz and 20 MHz | at most 0.1 | 0.0012 and 0.0009 / 0.0011 and 0.0009 | 0.0015 and 0.0007 in both | 0.0005 and 0.0013 in both | ring |
-| start-up with RANGE edges: FLAG stays low | at least 60 us | 61 / 61 us (run length) | 61 / 61 us | 61 / 61 us | startup |
-| start-up: ready | at most 50 us | 13.0 / 13.0 us | 16.9 / 16.9 us | 10.3 / 10.3 us | startup |
+| 1, 2: set time, 40 mV pp at the 2 MHz centre | at most 5 us | 1.02 us | 1.32 us | 1.03 us | flag_low |
+| 1, 2: stays low, 8 mV pp at the 2 MHz centre | at least 10 us | 10.5 us | 10.5 us | 10.5 us | flag_low |
+| 1, 2: set time, 40 mV pp at the 20 MHz centre | at most 1 us | 0.181 us | 0.224 us | 0.197 us | flag_high |
+| 1, 2: stays low, 8 mV pp at the 20 MHz centre | at least 2 us | 2.1 us | 2.1 us | 2.1 us | flag_high |
+| 3: stays low, 60 mV pp at 200 kHz and 20 MHz, 2 MHz range | at least 20 and 10 us | 20.5 and 10.5 us | 20.5 and 10.5 us | 20.5 and 10.5 us | reject_low |
+| 3: stays low, 60 mV pp at 2 MHz and 200 MHz, 20 MHz range | at least 2 us | 2.1 and 2.1 us | 2.1 and 2.1 us | 2.1 and 2.1 us | reject_high |
+| 4: centre, 2 MHz range | 1.3 to 3.1 MHz | 2.011 / 2.011 MHz | no value / 1.780 MHz | 2.246 / 2.253 MHz | ac; model |
+| 4: centre, 20 MHz range | 13 to 31 MHz | 20.10 / 19.74 MHz | no value / 18.01 MHz | 21.84 / 21.26 MHz | ac; model |
+| filter Q, 2 MHz range | at least 1.5 | 2.51 / 2.46 | no value / 2.42 | 2.30 / 2.26 | ac; model |
+| filter Q, 20 MHz range | at least 1.5 | 2.58 / 2.57 | no value / 2.35 | 2.47 / 2.50 | ac; model |
+| 5: threshold sigma, 30 samples, 2 MHz and 20 MHz ranges | at most 2 mV pp (stretch 1) |  | 0.98 and 0.97 mV pp |  | threshold |
+| 6: supply current, IBIAS included | at most 500 uA | 314.5 uA |  |  | supply |
+| 7: model against transistors, larger of the two ranges | at most 3 mV pp | 0.77 mV pp | 1.00 mV pp | 1.01 mV pp | model |
+| stretch: input-referred noise, 2 MHz range | at most 300 uV rms | 85 / 86 uV | no value / 82 uV | 93 / 96 uV | noise; model |
+| stretch: input-referred noise, 20 MHz range | at most 300 uV rms | 205 / 202 uV | no value / 200 uV | 218 / 214 uV | noise; model |
+| ring-down ten periods after a kick, 2 MHz and 20 MHz | at most 0.1 | 0.0006 and 0.0005 | 0.0009 and 0.0004 | 0.0002 and 0.0007 | ring |
+| start-up with RANGE edges: FLAG stays low | at least 60 us | 61 us | 61 us | 61 us | startup |
+| start-up: ready | at most 50 us | 13.0 us | 16.9 us | 10.3 us | startup |
 
-The project's own rows hold at every corner in both kinds of run:
+At slow_cold the ac and noise benches found no operating point, so centre, Q and noise have no extracted value there, and those rows stand open in `signoff/pending`; the model bench gives centres of 1.780 and 18.01 MHz and Q of 2.42 and 2.35 there. The project's own rows:
 
 | Project row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| threshold, 2 MHz range | 13 to 25 mV pp | 15.54 / 15.83 / 15.94 | 15.81 / 16.04 / 15.86 | 19.68 / 20.11 / 19.62 | threshold; model |
-| threshold, 20 MHz range | 13 to 25 mV pp | 15.45 / 15.91 / 15.40 | 16.99 / 17.50 / 16.71 | 17.92 / 18.45 / 17.84 | threshold; model |
-| split of the two ranges' thresholds | at most 10 % | 0.6 / 0.5 % | 7.2 / 8.8 % | 9.4 / 8.6 % | threshold |
-| FLAG edges after the first rise during the ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 | threshold |
-| reading moved by halving the ramp rate, 2 MHz and 20 MHz | at most 2 % | 1.18 and 1.40 / 1.14 and 1.46 % | | | threshold_rate_low, threshold_rate_high |
-| hold after power-up | 7 to 22 us | 13.0 / 13.0 us | 16.9 / 16.9 us | 10.3 / 10.3 us | startup |
-| FLAG stays low on a 100 us supply ramp | at least 140 us | 140.5 us (run length) in both | the same | the same | startup_slow |
+| threshold, 2 MHz range | 13 to 25 mV pp | 15.32 / 15.05 | 19.66 / 19.17 | 14.56 / 13.85 | threshold; model |
+| threshold, 20 MHz range | 13 to 25 mV pp | 15.37 / 14.60 | 20.41 / 19.42 | 14.45 / 13.44 | threshold; model |
+| hysteresis at the pin, 2 MHz and 20 MHz | none | 2.81 and 3.17 mV pp | 2.43 and 2.81 mV pp | 3.91 and 4.24 mV pp | threshold |
+| split of the two ranges' thresholds | at most 10 % | 0.3 % | 3.8 % | 0.8 % | threshold |
+| FLAG edges after the first rise during the ramp | 0 | 0 and 0 | 0 and 0 | 0 and 0 | threshold |
+| reading moved by halving the ramp rate, 2 MHz and 20 MHz | at most 2 % | 1.16 and 1.49 % |  |  | threshold_rate_low, threshold_rate_high |
+| hold after power-up | 7 to 22 us | 13.0 us | 16.9 us | 10.3 us | startup |
+| FLAG stays low on a 100 us supply ramp | at least 140 us | 140.5 us | 140.5 us | 140.5 us | startup_slow |
 
-The crossings that failed in the first cut are held by `signoff/hiprim_crossings.toml`, run in CI with the drawn core extracted: the hold ends after 8.0 us at ss, 1.08 V, 125 C (bcs), 20.9 us at ff, 1.08 V, 125 C and 20.9 us at ff, 1.32 V, -40 C (wcs). The 20 MHz flag sets in 0.354 and 0.197 us at the two ff crossings. The threshold reads 20.6 and 19.8 mV pp at ss, 1.08 V, 125 C and 23.8 and 23.6 mV pp at ff, 1.08 V, 125 C. Every crossing, with IBIAS at 0.9, 1.1 and 0 times as well, is in `runs/crossings.csv` (`make crossings`, schematic netlists).
+The crossings are recorded by `make crossings` (`runs/crossings.md`, drawn core extracted). The threshold stays within 13 to 25 mV pp at every crossing, from 13.12 mV pp at ff, 1.32 V, -40 C with bcs passives to 24.14 mV pp at ff, 1.08 V, 125 C with wcs passives and IBIAS at 1.1 times, and the hold ends within 8.0 to 20.9 us. With IBIAS at 0.9 times at ff, 1.32 V, -40 C, bcs, it reads 12.54 and 12.02 mV pp in CI (`signoff/hiprim_crossings.toml`, commit 8e72d69), below the window: that spread is wider than the window, and the case stands open in `signoff/pending`. The cases that once failed run again in CI in `signoff/hiprim_crossings.toml`.
 
 | Drawn cell | Size | DRC | LVS | Row on the cell, extracted (tt, slow_cold, fast_hot) |
 |---|---|---|---|---|
 | hiprim_detector_pair | 83.3 x 53.0 um | 0 | match | rest mismatch of the two drains at most 2 mV: below 1e-8 mV at all three |
-| hiprim_replica_tap | 23.9 x 183.1 um | 0 | match | tap offset over its resistors' drop, 0.95 to 1.05: 1.002, 1.002, 0.999 |
+| hiprim_replica_tap | 24.0 x 182.2 um | 0 | match | tap offset over its resistors' drop, 0.95 to 1.05: 1.002, 1.002, 0.999 |
 | hiprim_comparator | 54.0 x 30.3 um | 0 | match | hysteresis 5 to 30 mV: 14.9, 11.5, 17.5 mV; offset within 5 mV: -0.10, -0.06, -0.16 mV |
 
-The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the three GDS files. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap from the signal string, is caught by LVS and by the tap-ratio row.
+The detector pair is drawn common-centroid: each detector stack and each PMOS source is split in halves in an ABBA row with dummies at both ends, with the two halves' STACK nodes joined. The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the three GDS files, and the rule scripts refuse a cell with nothing on a layer they need. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap from the signal string, is caught by LVS and by the tap-ratio row.
 
-The model's threshold is predicted from block parameters and is not fitted to the threshold itself. The model bench's own transistor reading matches the threshold bench's extracted-core figures at each corner. Every configuration ends SIGNOFF PASS, and `signoff/pending` is empty. `.ci/run` on clean clones took 1324 s for commit 7af8b73 and 1353 s for commit cc7f1fd on 8 cores, against an aim of 30 minutes; the slowest bench is the threshold bench (33 runs, 4450 s of runs added up, up to 154 s a run).
+The model's threshold is predicted from block parameters and is not fitted to the threshold itself. `.ci/run` on a clean clone of commit 8e72d69 took 2137 s on 8 cores, against an aim of 30 minutes, with `make vdd-tone` and `make steady-tones` running beside it on two cores; `signoff/hiprim.toml` took 1613 s and `signoff/hiprim_crossings.toml` 441 s. The configurations end SIGNOFF PASS, except `signoff/hiprim.toml` and `signoff/hiprim_crossings.toml`, which end SIGNOFF OPEN with only the items of `signoff/pending` failing: centre and Q at slow_cold, and the window with IBIAS at 0.9 times at ff, 1.32 V, -40 C, bcs. The pending list also names the threshold's drift at 1.08 V and the two modes that are not built yet.
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the VMON pin, so a triangle of 24 mV pp reads like a sine of about 19 mV pp.
 
