@@ -8,14 +8,14 @@ import datetime
 import math
 import os
 import pathlib
-import re
 import shutil
 import subprocess
 import sys
 
+from record_figures import FIGURE
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 LEAVES = ("coupler", "ota", "bandpass", "gain_stage", "detector_pair", "replica_tap", "comparator", "bias", "hold")
 
 
