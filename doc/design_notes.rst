@@ -566,6 +566,16 @@ Threshold bench at a high centre
    18 minutes at tt and -40 C, and the stop is now set again after the
    reset (3.5 minutes).
 
+Tone on VDD in the fixture
+   A behavioural source in series with VDD, timed from SINCE, stopped the
+   start-up bench's solver with a timestep too small at the hold's end at
+   every crossing of ``make crossings`` (KLU, drawn core extracted), even
+   at zero amplitude, and one threshold run at ss, 1.32 V, 125 C failed the
+   same way in the release phase. The VDD tone is now a plain sine source
+   timed from power-up, and the VDD-tone runs find its start time in a
+   first pass up to the tone's start. The start-up bench at tt then passed
+   (``signoff sim signoff/hiprim.toml startup --corner tt``).
+
 CI with the flattened chain
    ``.ci/run`` on a clean clone of commit 8e72d69 took 2137 s on 8 cores,
    with ``make vdd-tone`` and ``make steady-tones`` running on two cores
