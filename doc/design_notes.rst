@@ -570,8 +570,10 @@ Tone on VDD in the fixture
    A behavioural source in series with VDD, timed from SINCE, stopped the
    start-up bench's solver with a timestep too small at the hold's end at
    every crossing of ``make crossings`` (KLU, drawn core extracted), even
-   at zero amplitude, and one threshold run at ss, 1.32 V, 125 C failed the
-   same way in the release phase. The VDD tone is now a plain sine source
+   at zero amplitude. One threshold run at ss, 1.32 V, 125 C also stopped
+   with a timestep too small in its release phase while that source was in
+   place; a rerun with it passed, so that failure is not shown to be the
+   source's, and it did not recur in ``make drift`` after the change. The VDD tone is now a plain sine source
    timed from power-up, and the VDD-tone runs find its start time in a
    first pass up to the tone's start. The start-up bench at tt then passed
    (``signoff sim signoff/hiprim.toml startup --corner tt``).
