@@ -4,17 +4,11 @@
 
 .param range_v=0
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
-* Loosen reltol for the full-supply operating point
-* It fails to converge at slow_cold with 1e-4 and 1e-3, and gives the same
-* centre and Q to five digits with 1e-2 at tt and fast_hot.
-.options klu reltol=1e-2
 
-* Start the operating point from the settled state, hold over and FLAG low
-* The hold timer and the comparator's latch are bistable at full supply, and
-* at slow_cold the supply detector sits close to its release level.
-.nodeset v(xdut.xhold.timer)={vdd*op_on} v(xdut.xcmp.outb)={vdd*op_on} v(flag)=0
-.nodeset v(xdut.xhold.low)=0 v(xdut.xhold.lowb)={vdd*op_on} v(xdut.xhold.reset)=0 v(xdut.xhold.edge)=0
-.nodeset v(xdut.xhold.doneb)=0 v(xdut.xhold.done)={vdd*op_on} v(xdut.hold)=0 v(xdut.holdb)={vdd*op_on}
+* Start the operating point from the settled power-up state
+* scripts/settled_op.py writes settled.inc from benches/powerup.sp. From
+* zero, Newton's method finds no operating point at slow_cold.
+.include settled.inc
 .save v(vmon) v(xdut.v1)
 
 * Sweep the 2 MHz range

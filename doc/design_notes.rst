@@ -540,7 +540,7 @@ Centring with the tap
    same ff corner at -40 C and 1.32 V reads 13.12 mV pp with bcs passives
    and 20.21 with wcs.
 
-Operating point at slow_cold with the flattened chain (open)
+Operating point at slow_cold with the flattened chain
    In CI the ac and noise benches' full-supply operating point at slow_cold
    diverged to NaN (``signoff run signoff/hiprim.toml``, drawn core
    extracted), so centre and Q at slow_cold went unmeasured. Run alone in a
@@ -555,7 +555,21 @@ Operating point at slow_cold with the flattened chain (open)
    way round. The same settings converged at tt and fast_hot. The model
    bench at slow_cold (``make model-corners``), which simulates the blocks
    apart, gives centres of 1.780 and 18.01 MHz and Q of 2.418 and 2.348,
-   inside row 4 and the Q bound. The four rows stand in ``signoff/pending``.
+   inside row 4 and the Q bound. The four rows stood in ``signoff/pending``.
+   Cause: the op started from the power-up state converges at once, so the
+   circuit has a solution and the solver does not reach it. Each node of the
+   hold timer set from a settled power-up run was enough, while the deck's
+   partial hold nodesets with a few of the others added failed again, so it
+   turns on the supply detector near its release level (LOW at 32 mV) rather
+   than on one node. Fix: the ac and noise benches run through
+   ``scripts/settled_op.py``, which powers the macro up in each range
+   (``benches/powerup.sp``, 40 us), and gives every node's last value to
+   the bench as a nodeset that follows RANGE. The bench's operating point
+   then converges at the configuration's reltol of 1e-4, and the ac bench's
+   reltol of 1e-2 is gone. ``signoff sim signoff/hiprim.toml ac --corner
+   slow_cold``: centres 1.782 and 18.25 MHz, Q 2.481 and 2.387; tt and
+   fast_hot give the same centre, Q and noise to the printed digits as
+   before (2.011 and 20.10 MHz at tt).
 
 Threshold bench at a high centre
    The 20 MHz centre at tt and -40 C is 21.77 MHz, above the 6.7 % that the
