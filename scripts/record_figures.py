@@ -29,7 +29,7 @@ def main():
     parser.add_argument("folder", help="the run's folder, build/signoff/NAME")
     parser.add_argument("out", help="CSV to write, with the table beside it as .md")
     parser.add_argument("--command", required=True, help="the command that made the run, for the header")
-    parser.add_argument("--verdict", default="", help="the run's last line")
+    parser.add_argument("--verdict", help="the run's last line, which must begin with SIGNOFF PASS")
     options = parser.parse_args()
     folder = pathlib.Path(options.folder)
     out = pathlib.Path(options.out)
@@ -40,7 +40,7 @@ def main():
     if not table.exists():
         print(f"record: {table}: no such file", file=sys.stderr)
         return 1
-    out.with_suffix(".md").write_text(f"<!-- {stamp} -->\n\n{table.read_text()}\n{options.verdict}\n")
+    out.with_suffix(".md").write_text(f"<!-- {stamp} -->\n\n{table.read_text()}\n{options.verdict or ''}\n")
 
     # List every figure of every run, and every run that printed none
     runs = sorted(path.parent for path in (folder / "spec").glob("*/*/run.log"))
@@ -59,6 +59,11 @@ def main():
             for name, value in found:
                 writer.writerow([bench, corner, name, f"{value:.6g}"])
     print(f"record: wrote {out} and {out.with_suffix('.md')}, {len(runs)} runs, {empty} without a figure", flush=True)
+
+    # Fail on a run that was not signed off, once its record is written
+    if options.verdict is not None and not options.verdict.startswith("SIGNOFF PASS"):
+        print(f"record: the run ended {options.verdict or 'with no verdict'!r}, not SIGNOFF PASS", file=sys.stderr)
+        return 1
     return 1 if empty or not runs else 0
 
 

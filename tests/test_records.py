@@ -108,6 +108,20 @@ def test_record_lists_every_figure(tmp_path):
     assert (tmp_path / "out.md").read_text().endswith("| Row |\n\nSIGNOFF PASS\n")
 
 
+@pytest.mark.parametrize("verdict, code", [
+    ("SIGNOFF PASS hiprim_crossings_record: 2 passed; not applicable: logic", 0),
+    ("SIGNOFF FAIL hiprim_crossings_record (not signed off): 1 passed; failed: spec", 1),
+    ("SIGNOFF OPEN hiprim_crossings_record: 1 passed", 1),
+    ("", 1),
+])
+def test_record_judges_the_verdict_line(tmp_path, verdict, code):
+    folder = spec_folder(tmp_path / "run", {("threshold", "tt"): "low_mvpp = 15.8\n"})
+    result = run_script("record_figures.py", folder, tmp_path / "out.csv", "--command", "make crossings",
+                        "--verdict", verdict)
+    assert result.returncode == code, result.stderr
+    assert (tmp_path / "out.md").read_text().endswith(f"| Row |\n\n{verdict}\n")
+
+
 def test_record_of_a_failed_run_fails(tmp_path):
     folder = spec_folder(tmp_path / "run", {("threshold", "tt"): "low_mvpp = 15.8\n",
                                             ("threshold", "ff_hot_low"): "Error: no such vector\n"})
