@@ -538,7 +538,66 @@ Centring with the tap
    ``signoff/pending``. Most of it is rhigh's process spread, which now
    enters the tap, the filter's input OTA and the gain stages' cores: the
    same ff corner at -40 C and 1.32 V reads 13.12 mV pp with bcs passives
-   and 20.21 with wcs.
+   and 20.21 with wcs. This was the first attempt at the window.
+
+Tap of rhigh alone (second attempt, not kept)
+   At the crossing nearest the lower bound the tap's rhigh and rppd both sit
+   near 0.88 of their typical value (bcs and cold), while at the one nearest
+   the upper bound rhigh sits near 0.99 and rppd near 1.12 (wcs and hot), so
+   a tap of rhigh alone should lower only the upper end. With the tap and
+   the signal string's upper section drawn as one 52.77 um rhigh of the same
+   resistance, the two crossings read 12.18 and 11.52 mV pp and 22.20 and
+   22.88 mV pp, against 12.10 and 11.44 and 22.30 and 22.98 mV pp with the
+   mixed tap (``signoff sim signoff/records/crossings.toml threshold
+   --schematic`` at ff_cold_high_bcs_ibias_0.9 and ff_hot_low_ibias_1.1).
+   The 20 MHz spread fell from 2.009 to 1.986, too little for the window.
+
+Compression in the second gain stage
+   The model bench misses the transistor reading by 13 % at ff, 1.08 V,
+   125 C with wcs passives and IBIAS at 1.1 times (20.23 and 21.33 against
+   23.20 and 24.14 mV pp), against 2 to 6 % elsewhere, and the threshold
+   bench's reading there moves by only 1.05 % when its ramp takes twice as
+   long, so the gap is not ramp lag. At that crossing the detector needs
+   about 245 mV peak at its input, and a steady tone at the 2 MHz centre
+   showed the second stage's fundamental gain falling from 2.54 at 6 mV pp
+   to 2.22 at 23 mV pp at the pin, with 5 % third harmonic. Its output swings
+   from 0.21 to 0.67 V around 0.41 V, where the mirror's output device and
+   the replica pair device both approach the edge of saturation. Mirror
+   devices of 16/2 um and 32/1 um, ten and fourteen tail fingers a side,
+   and a pair of 32 um (third attempt, not kept) left the compression at
+   12 to 20 % at 23 mV pp, and it stayed 13.6 % at 1.32 V. The stage's
+   topology gives about 0.56 V pp between its two saturation edges at
+   1.08 V and 125 C, and the swing that the detector needs at the upper end
+   of the window is close to that. Compression raises only the upper end of
+   the window, so the model's 20 MHz spread between the two crossings is
+   1.88 while the transistors' is 2.01.
+
+Less gain ahead of a smaller tap (fourth attempt, kept)
+   The swing at the detector input at the threshold falls with the chain's
+   gain, while the tap sets the threshold at the pin, so each stage's shunt
+   was shortened and the tap scaled down to keep the threshold near its
+   place. On schematics at the two crossings above, the 20 MHz spread fell
+   from 2.009 to 1.947 with each stage 5 % lower and the tap at 0.85, to
+   1.897 at 10 % and 0.71, and to 1.870 at 17 % and 0.64. The drift at
+   1.08 V moved from 1.109 and 1.122 to 1.116 and 1.138 at tt and 125 C, from
+   1.159 and 1.162 to 1.123 and 1.125 at ss and -40 C, and from 1.184 and
+   1.221 to 1.196 and 1.233 at ff and 125 C against each process's 27 C,
+   1.2 V reading (``signoff sim signoff/records/drift.toml threshold
+   --schematic``). The kept circuit has a 100.5 um shunt (gain 2.09 a stage
+   at tt, 2.54 before) and the tap's sections at 0.615 of their length
+   (26.69 um rhigh and 30.13 um rppd), the lower sections growing to
+   857.3 um so that each string keeps its resistance. With the drawn core
+   extracted it reads 16.95 and 16.73 mV pp at tt, 14.01 and 13.17 at ff,
+   1.32 V, -40 C with bcs passives and IBIAS at 0.9 times, and 23.80 and
+   24.41 at ff, 1.08 V, 125 C with wcs passives and IBIAS at 1.1 times
+   (``signoff sim``, threshold bench). Each stage's gain in the block bench
+   at tt is 2.09, and the chain's gain is 32 % lower, so noise and
+   mismatch referred to the pin rise by about as much. ``make crossings``
+   then holds the window at every crossing, from 13.17 to 24.41 mV pp. In
+   ``make drift`` four of the twelve cases leave 0.88 to 1.12 against
+   three before: tt, 1.08 V, 125 C at 1.119 and 1.135, ss, 1.08 V, -40 C at
+   1.121 and 1.125 (1.165 before), ff, 1.08 V, 125 C at 1.195 and 1.230
+   (1.188 and 1.218 before), and ff, 1.32 V, 125 C at 1.098 and 1.122.
 
 Operating point at slow_cold with the flattened chain
    In CI the ac and noise benches' full-supply operating point at slow_cold

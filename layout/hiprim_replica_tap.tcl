@@ -2,9 +2,9 @@
 
 # Device sizes (um), from netlists/hiprim_replica_tap.spice
 set resistor_width 1.0
-set upper_length 43.4
-set tap_length 49
-set lower_length 751
+set upper_length 26.69
+set tap_length 30.13
+set lower_length 857.3
 set upper_segments 2
 set tap_segments 1
 set lower_segments 5

@@ -53,7 +53,7 @@ XRDR DEG_R SOURCE_R VSS rppd w=1u l=5.825u b=0
 * mirror load and gain-setting shunt
 XMND QUIET QUIET VSS VSS sg13_lv_nmos w=8u l=2u
 XMNO OUT QUIET VSS VSS sg13_lv_nmos w=8u l=2u
-XRSH OUT QUIET VSS rppd w=1u l=128u b=0 ; 33 kohm, gain 2.53 at tt
+XRSH OUT QUIET VSS rppd w=1u l=100.5u b=0 ; 26 kohm, gain 2.09 at tt
 
 * estimate wire loads
 XCW1 IN VSS cparasitic c=8f ; bottom plate of the input capacitor

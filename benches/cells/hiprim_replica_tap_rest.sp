@@ -16,8 +16,8 @@ VSHI SHI 0 0
 
 * Reference upper and tap sections at the schematic sizes
 IREFERENCE VDD REFERENCE_TOP 1u
-XREFERENCE_UPPER REFERENCE_TOP REFERENCE_MIDDLE VSS rhigh w=1u l=43.4u b=0
-XREFERENCE_TAP REFERENCE_MIDDLE 0 VSS rppd w=1u l=49u b=0
+XREFERENCE_UPPER REFERENCE_TOP REFERENCE_MIDDLE VSS rhigh w=1u l=26.69u b=0
+XREFERENCE_TAP REFERENCE_MIDDLE 0 VSS rppd w=1u l=30.13u b=0
 
 XDUT INS SIGNAL_D REPLICA_TOP REPLICA_D INR SIGNAL_FILTER_PLATE REPLICA_FILTER_PLATE SLO SHI VDD VSS hiprim_replica_tap
 
