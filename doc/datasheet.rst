@@ -2,7 +2,7 @@ HIPRIM supply ripple monitor
 ============================
 
 HIPRIM watches a 1.2 V rail and asserts FLAG while the ripple in a selected
-band is above its threshold, about 15 mV pp at the VMON pin at 27 C. The
+band is above its threshold, about 17 mV pp at the VMON pin at 27 C. The
 RANGE pin selects a band centred at 2 MHz or at 20 MHz. The threshold is made
 inside the macro and is not trimmed (a trim per range is a later mode, not
 built yet): a replica detector that sees no signal
@@ -13,7 +13,7 @@ MOS devices, rhigh, rppd and cap_cmim.
 The rail is AC-coupled through a 2 pF MIM capacitor into a gm-C band-pass
 filter with a Q of about 2.5. Two gain stages follow, then the signal
 detector, whose drain falls as the tone grows. The comparator, with a
-hysteresis of about 3 mV pp referred to the pin, compares the detector's
+hysteresis of about 4 mV pp referred to the pin, compares the detector's
 string top with the replica's tap and drives FLAG. The hysteresis figure is
 the threshold bench's at tt (threshold less the level at which FLAG falls
 again), with the drawn core extracted.
@@ -91,8 +91,8 @@ detector keeps the timer cleared until VDD can bias the macro.
 
 FLAG rises within 5 us of a 40 mV pp tone at the 2 MHz centre and within
 1 us at the 20 MHz centre, and stays low for an 8 mV pp tone. Once set, FLAG
-stays high until the ripple falls about 3 mV pp below the threshold at tt
-(2.3 to 5.1 mV pp over the crossings, ``make crossings``).
+stays high until the ripple falls about 4 mV pp below the threshold at tt
+(3.0 to 6.2 mV pp over the crossings, ``make crossings``).
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the
 VMON pin. Harmonics are filtered before the detector, so a 24 mV pp triangle
@@ -102,8 +102,8 @@ its peak-to-peak. Ripple outside the band is rejected
 
 The threshold is a bias current times an rppd and rhigh resistance, divided
 by the gain ahead of the detector, so it scales with IBIAS. With IBIAS at 0.9
-and 1.1 times its value, the threshold at tt moves from 15.32 and 15.37 mV pp
-to 14.26 and 14.08 mV pp and to 16.48 and 16.74 mV pp (threshold bench, drawn
+and 1.1 times its value, the threshold at tt moves from 16.95 and 16.73 mV pp
+to 15.97 and 15.51 mV pp and to 18.00 and 18.01 mV pp (threshold bench, drawn
 core extracted, ``make crossings`` and ``make drift``). If you derive IBIAS from a bandgap voltage across an
 rppd resistor, the resistor's spread cancels. With IBIAS open, FLAG rises as
 soon as the hold ends, so a lost bias is visible.
@@ -118,9 +118,10 @@ passives bcs). The typical value is the one at tt. The extracted column runs
 the detector pair, the replica tap and the comparator extracted from their
 layouts and the other blocks as schematics. The model column is the
 behavioural model of ``model/``, fitted to block simulations at each corner.
-Schematic-only runs were not made for this circuit. At slow_cold the ac and
-noise benches found no operating point, so centre, Q and noise have no
-extracted value there; those rows stand open in ``signoff/pending``.
+Schematic-only runs were not made for this circuit. The ac and noise benches
+start their operating point from the macro's settled power-up state in each
+range (``scripts/settled_op.py``), because Newton's method alone found none
+at slow_cold.
 "Sources of the figures" below gives the command behind each column.
 
 .. list-table::
@@ -135,7 +136,7 @@ extracted value there; those rows stand open in ``signoff/pending``.
 
    * - Set time, 40 mV pp at the 2 MHz centre (rows 1, 2)
      - at most 5 us
-     - 1.02 / 1.02 / 1.32
+     - 1.12 / 1.12 / 1.38
      - no model figure
      - flag_low.set_us, us
 
@@ -147,7 +148,7 @@ extracted value there; those rows stand open in ``signoff/pending``.
 
    * - Set time, 40 mV pp at the 20 MHz centre (rows 1, 2)
      - at most 1 us
-     - 0.181 / 0.181 / 0.224
+     - 0.195 / 0.195 / 0.231
      - no model figure
      - flag_high.set_us, us
 
@@ -183,62 +184,62 @@ extracted value there; those rows stand open in ``signoff/pending``.
 
    * - Centre, 2 MHz range (row 4)
      - 1.3 to 3.1 MHz
-     - no value at slow_cold; 2.011 at tt, 2.246 at fast_hot
+     - 1.782 / 2.011 / 2.247
      - 1.780 / 2.011 / 2.253
      - ac.centre_low_mhz; model.centre_low_mhz, MHz
 
    * - Centre, 20 MHz range (row 4)
      - 13 to 31 MHz
-     - no value at slow_cold; 20.10 at tt, 21.84 at fast_hot
+     - 18.25 / 20.11 / 21.84
      - 18.01 / 19.74 / 21.26
      - ac.centre_high_mhz; model.centre_high_mhz, MHz
 
    * - Filter Q, 2 MHz range
      - at least 1.5
-     - no value at slow_cold; 2.51 at tt, 2.30 at fast_hot
+     - 2.30 / 2.51 / 2.51
      - 2.26 / 2.46 / 2.46
      - ac.q_low; model.q_low
 
    * - Filter Q, 20 MHz range
      - at least 1.5
-     - no value at slow_cold; 2.58 at tt, 2.47 at fast_hot
+     - 2.39 / 2.58 / 2.58
      - 2.35 / 2.57 / 2.57
      - ac.q_high; model.q_high
 
    * - Threshold sigma, 30 mismatch samples at slow_cold, 2 MHz range (row 5)
      - at most 2 mV pp, stretch 1
-     - - / 0.98 / -
+     - - / 1.33 / -
      - no model figure
      - threshold.low_mvpp, mV pp
 
    * - Threshold sigma, 30 mismatch samples at slow_cold, 20 MHz range (row 5)
      - at most 2 mV pp, stretch 1
-     - - / 0.97 / -
+     - - / 1.32 / -
      - no model figure
      - threshold.high_mvpp, mV pp
 
    * - Supply current with IBIAS, tt (row 6)
      - at most 500 uA
-     - - / 314.5 / -
+     - - / 314.6 / -
      - no model figure
      - supply.idd_ua, uA
 
    * - Model against transistors, larger range difference (row 7)
      - at most 3 mV pp at tt
      - not run
-     - 0.77 / 0.77 / 1.01
+     - 0.69 / 0.69 / 0.72
      - model.error_mvpp, mV pp
 
    * - Input-referred noise, 2 MHz range (stretch)
      - at most 300 uV rms
-     - no value at slow_cold; 85 at tt, 93 at fast_hot
-     - 82 / 86 / 96
+     - 84 / 87 / 95
+     - 84 / 87 / 98
      - noise.low_uvrms; model.noise_low_uvrms, uV rms
 
    * - Input-referred noise, 20 MHz range (stretch)
      - at most 300 uV rms
-     - no value at slow_cold; 205 at tt, 218 at fast_hot
-     - 200 / 202 / 214
+     - 208 / 210 / 224
+     - 204 / 205 / 218
      - noise.high_uvrms; model.noise_high_uvrms, uV rms
 
    * - Ring-down after ten periods, 2 MHz range
@@ -267,19 +268,19 @@ extracted value there; those rows stand open in ``signoff/pending``.
 
    * - Threshold, 2 MHz range
      - 13 to 25 mV pp
-     - 14.56 / 15.32 / 19.66
-     - 13.85 / 15.05 / 19.17
+     - 16.72 / 16.95 / 20.51
+     - 16.37 / 16.85 / 20.41
      - threshold.low_mvpp; model.predicted_low_mvpp, mV pp
 
    * - Threshold, 20 MHz range
      - 13 to 25 mV pp
-     - 14.45 / 15.37 / 20.41
-     - 13.44 / 14.60 / 19.42
+     - 16.31 / 16.73 / 21.06
+     - 15.59 / 16.05 / 20.34
      - threshold.high_mvpp; model.predicted_high_mvpp, mV pp
 
    * - Split of the two ranges' thresholds
      - at most 10 %
-     - 0.3 / 0.3 / 3.8
+     - 1.3 / 1.3 / 2.7
      - no model figure
      - threshold.range_split_pct, %
 
@@ -291,7 +292,7 @@ extracted value there; those rows stand open in ``signoff/pending``.
 
    * - Reading moved by halving the ramp rate, 2 MHz range, tt
      - at most 2 %
-     - - / 1.16 / -
+     - - / 1.09 / -
      - no model figure
      - threshold_rate_low.rate_shift_low_pct, %
 
@@ -315,20 +316,19 @@ extracted value there; those rows stand open in ``signoff/pending``.
 
    * - Hysteresis at the pin, 2 MHz range
      - none
-     - 2.43 / 2.81 / 3.91
-     - 1.43 / 1.86 / 2.67
+     - 2.94 / 3.82 / 5.56
+     - 2.14 / 2.97 / 4.61
      - threshold.hysteresis_low_mvpp; model: threshold less release, mV pp
 
    * - Hysteresis at the pin, 20 MHz range
      - none
-     - 2.81 / 3.17 / 4.24
-     - 1.45 / 1.81 / 2.59
+     - 3.46 / 4.19 / 5.97
+     - 2.14 / 2.83 / 4.39
      - threshold.hysteresis_high_mvpp; model: threshold less release, mV pp
-
 
 The threshold figures are readings of a slow amplitude ramp, taken at the
 first rise of FLAG. A steady tone sets FLAG slightly lower. Halving the ramp's
-rate moves the reading by 1.16 and 1.49 % at tt (benches threshold_rate_low
+rate moves the reading by 1.09 and 1.49 % at tt (benches threshold_rate_low
 and threshold_rate_high, drawn core extracted). The hysteresis figures are
 the threshold bench's: after the ramp the tone falls at twice the ramp's
 rate until FLAG falls, and the hysteresis is the reading less the amplitude
@@ -336,14 +336,11 @@ at that fall. The model predicts the steady-state threshold and its own
 hysteresis from the comparator's trip points.
 
 Over the crossings, the threshold stays within 13 to 25 mV pp in both ranges,
-except with IBIAS at 0.9 times at ff, 1.32 V, -40 C with bcs passives, the
-crossing nearest the lower bound, where it reads about 12 mV pp. That case
-stands open in ``signoff/pending``. The figures below are from ``make
-crossings`` (``runs/crossings.md`` and ``runs/crossings.csv``), with the drawn
-core extracted, except the row with IBIAS at 0.9 times at ff, 1.32 V,
--40 C, bcs, which was added to the record after it was made and comes from
-``signoff run signoff/hiprim_crossings.toml`` in the CI run of commit
-8e72d69. That configuration runs the cases that once failed again in CI.
+from 13.17 mV pp with IBIAS at 0.9 times at ff, 1.32 V, -40 C with bcs
+passives to 24.41 mV pp with IBIAS at 1.1 times at ff, 1.08 V, 125 C with wcs
+passives. The figures below are from ``make crossings`` (``runs/crossings.md``
+and ``runs/crossings.csv``), with the drawn core extracted. The cases that
+once failed run again in CI in ``signoff/hiprim_crossings.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -354,55 +351,55 @@ core extracted, except the row with IBIAS at 0.9 times at ff, 1.32 V,
      - Hysteresis, 2 MHz / 20 MHz
      - Hold after power-up
    * - ss, 1.08 V, 125 C, bcs passives
-     - 14.45 mV pp
-     - 14.53 mV pp
-     - 4.0 / 4.4 mV pp
+     - 16.73 mV pp
+     - 16.60 mV pp
+     - 5.6 / 6.2 mV pp
      - 8.0 us
    * - ff, 1.08 V, 125 C, wcs passives
-     - 20.72 mV pp
-     - 21.49 mV pp
-     - 4.1 / 4.7 mV pp
+     - 22.04 mV pp
+     - 22.49 mV pp
+     - 5.2 / 5.8 mV pp
      - 20.9 us
    * - ff, 1.08 V, 125 C, wcs passives, IBIAS at 1.1 times
-     - 23.20 mV pp
-     - 24.14 mV pp
-     - 4.5 / 5.1 mV pp
+     - 23.80 mV pp
+     - 24.41 mV pp
+     - 5.3 / 5.9 mV pp
      - 20.9 us
    * - ff, 1.32 V, -40 C, wcs passives
-     - 19.63 mV pp
-     - 20.21 mV pp
-     - 2.4 / 2.8 mV pp
+     - 20.69 mV pp
+     - 20.94 mV pp
+     - 3.1 / 3.6 mV pp
      - 20.9 us
    * - ff, 1.32 V, -40 C, bcs passives
-     - 13.45 mV pp
-     - 13.12 mV pp
-     - 2.3 / 2.6 mV pp
+     - 14.87 mV pp
+     - 14.24 mV pp
+     - 3.1 / 3.4 mV pp
+     - 10.7 us
+   * - ff, 1.32 V, -40 C, bcs passives, IBIAS at 0.9 times
+     - 14.01 mV pp
+     - 13.17 mV pp
+     - 3.1 / 3.4 mV pp
      - 10.7 us
    * - tt, 1.2 V, -40 C
-     - 16.28 mV pp
-     - 16.38 mV pp
-     - 2.4 / 2.7 mV pp
+     - 17.59 mV pp
+     - 17.41 mV pp
+     - 3.0 / 3.5 mV pp
      - 14.0 us
    * - tt, 1.2 V, -40 C, IBIAS at 0.9 times
-     - 14.96 mV pp
-     - 14.83 mV pp
-     - 2.3 / 2.7 mV pp
+     - 16.36 mV pp
+     - 15.92 mV pp
+     - 3.1 / 3.5 mV pp
      - 14.0 us
    * - tt, IBIAS at 0.9 times
-     - 14.26 mV pp
-     - 14.08 mV pp
-     - 2.8 / 3.1 mV pp
+     - 15.97 mV pp
+     - 15.51 mV pp
+     - 3.9 / 4.2 mV pp
      - 13.0 us
    * - tt, IBIAS at 1.1 times
-     - 16.48 mV pp
-     - 16.74 mV pp
-     - 2.9 / 3.2 mV pp
+     - 18.00 mV pp
+     - 18.01 mV pp
+     - 3.7 / 4.2 mV pp
      - 13.0 us
-   * - ff, 1.32 V, -40 C, bcs passives, IBIAS at 0.9 times
-     - 12.54 mV pp, below the window
-     - 12.02 mV pp, below the window
-     - 2.3 / 2.6 mV pp
-     -
    * - tt, IBIAS open
      - FLAG rises at 13.0 us, as the hold ends
      -
@@ -428,9 +425,9 @@ comparator run nominal devices, so their figures show what the layout adds.
      - below 1e-8 mV
    * - hiprim_replica_tap, tap offset over its resistors' drop
      - 0.95 to 1.05
-     - 1.002
-     - 1.002
-     - 0.999
+     - 1.003
+     - 1.003
+     - 1.000
    * - hiprim_comparator, hysteresis
      - 5 to 30 mV
      - 14.9 mV
@@ -464,77 +461,80 @@ filter and gain stages were flattened over temperature (before). The aim is
    * - tt, typical passives
      - 27 C, 1.2 V (mV pp)
      - 15.84 / 15.91
-     - 15.32 / 15.37
+     - 16.95 / 16.73
    * - tt, typical passives
      - -40 C, 1.08 V (ratio)
      - 0.953 / 0.995
-     - 1.117 / 1.117
+     - 1.084 / 1.085
    * - tt, typical passives
      - -40 C, 1.32 V (ratio)
      - 0.870 / 0.898
-     - 1.029 / 1.035
+     - 1.007 / 1.012
    * - tt, typical passives
      - 125 C, 1.08 V (ratio)
      - 1.358 / 1.303
-     - 1.110 / 1.121
+     - 1.119 / 1.135
    * - tt, typical passives
      - 125 C, 1.32 V (ratio)
      - 1.217 / 1.155
-     - 0.991 / 0.998
+     - 1.018 / 1.025
    * - ss, wcs passives
      - 27 C, 1.2 V (mV pp)
      - 16.24 / 16.79
-     - 16.88 / 17.52
+     - 18.30 / 18.72
    * - ss, wcs passives
      - -40 C, 1.08 V (ratio)
      - 0.987 / 1.043
-     - 1.165 / 1.165
+     - 1.121 / 1.125
    * - ss, wcs passives
      - -40 C, 1.32 V (ratio)
      - 0.879 / 0.905
-     - 1.048 / 1.058
+     - 1.032 / 1.036
    * - ss, wcs passives
      - 125 C, 1.08 V (ratio)
      - 1.368 / 1.344
-     - 1.097 / 1.095
+     - 1.091 / 1.099
    * - ss, wcs passives
      - 125 C, 1.32 V (ratio)
      - 1.162 / 1.105
-     - 0.934 / 0.936
+     - 0.966 / 0.968
    * - ff, bcs passives
      - 27 C, 1.2 V (mV pp)
      - 15.35 / 14.88
-     - 13.49 / 13.10
+     - 15.23 / 14.54
    * - ff, bcs passives
      - -40 C, 1.08 V (ratio)
      - 0.921 / 0.964
-     - 1.071 / 1.072
+     - 1.042 / 1.044
    * - ff, bcs passives
      - -40 C, 1.32 V (ratio)
      - 0.854 / 0.884
-     - 0.997 / 1.001
+     - 0.977 / 0.980
    * - ff, bcs passives
      - 125 C, 1.08 V (ratio)
      - 1.435 / 1.368
-     - 1.188 / 1.218
+     - 1.195 / 1.230
    * - ff, bcs passives
      - 125 C, 1.32 V (ratio)
      - 1.310 / 1.240
-     - 1.079 / 1.103
+     - 1.098 / 1.122
 
-At 1.32 V every ratio lies between 0.934 and 1.103. At 1.08 V three cases
-are still above 1.12, because the chain's gain falls with the supply: from
-1.2 to 1.08 V at tt and 27 C the filter's gain falls 2.3 %, each gain
-stage's 2.5 % and the tap offset 2.6 %, and the threshold rises 5.7 % (model
-bench). This stands open in ``signoff/pending``.
+Eight of the twelve cases lie within 0.88 to 1.12. The four others are hot
+or at 1.08 V: tt at 125 C and 1.08 V (1.119 and 1.135), ss at -40 C and
+1.08 V (1.121 and 1.125), and ff at 125 C with 1.08 V (1.195 and 1.230) and
+with 1.32 V (1.098 and 1.122). The chain's gain falls with the supply (from
+1.2 to 1.08 V at tt and 27 C the filter's gain falls 2.3 % in the model
+bench and each gain stage's 2.0 % in ``benches/blocks/gain_ac.sp``), and at ff the detector's conversion grows hot faster
+than the tap falls. This stands open in ``signoff/pending``.
 
 The model bench at tt and 1.2 V gives each part's share of the drift, in
 log percent of the threshold (``runs/drift.txt`` and
 ``runs/drift_landed.txt``, 2 MHz range). At 125 C the filter's centre gain,
-the two stages, the detector's conversion and the tap give +1.5, -0.4, -0.6,
-+10.0 and -10.2 after (+1.5 in all), against +10.9, +5.7, +4.9, +10.5 and
--10.5 before (+22.6 in all), so the tap's fall offsets the detector's
-conversion and the chain no longer adds to it.
+the two stages, the detector's conversion, the tap and the comparator give
++1.5, -0.1, -0.3, +11.0, -8.9 and +2.3 after (+5.0 in all), against +10.9,
++5.7, +4.9, +10.5 and -10.5 before the flattening (+22.6 in all), so the
+chain no longer adds to the detector's conversion, and the tap's fall offsets
+most of it.
 
 Interferers and ripple on VDD
 -----------------------------
@@ -572,9 +572,9 @@ threshold bench's reading at tt on schematic netlists, 14.82 and 14.71 mV pp
 (``make two-tone``, ``runs/two_tone.csv``, 50 us a run).
 
 VDD is a quiet analog rail. A tone on VDD at the centre with VMON quiet set
-FLAG from 200 mV pp in the 2 MHz range (150 mV pp left it low) and from
-80 mV pp in the 20 MHz range (60 mV pp left it low), against 60 and 80 mV pp
-before the replica gate took VBP through a filter (``make vdd-tone``,
+FLAG from 80 mV pp in the 20 MHz range (60 mV pp left it low), and no tone
+up to 200 mV pp set it in the 2 MHz range, against 60 and 80 mV pp before
+the replica gate took VBP through a filter (``make vdd-tone``,
 ``runs/vdd_tone.csv``, tt, schematic netlists, 50 us a run, tones of 20, 40,
 60, 80, 100, 150 and 200 mV pp).
 
@@ -582,8 +582,9 @@ False flags
 -----------
 
 The false-flag record was made on the circuit before its filter and gain
-stages were flattened over temperature, and was not run again, so its
-figures describe that circuit. The method holds for this one.
+stages were flattened over temperature and before the gain ahead of the
+detector was lowered, and was not run again, so its figures describe that
+circuit. The method holds for this one.
 
 The model predicts, for one part, the probability that FLAG sets within a
 record under a steady tone below its threshold. The detected amplitude moves
@@ -646,12 +647,15 @@ Plots
 -----
 
 The plots are drawn by ``scripts/plot_datasheet.py`` with the label "CI run
-of commit 8e72d69", as ``make datasheet-plots`` draws them, from the folder
+of commit bbbddf3", as ``make datasheet-plots`` draws them, from the folder
 that ``signoff run signoff/hiprim.toml`` left in ``build/signoff/hiprim`` in
-the CI run of commit 8e72d69, and from ``runs/crossings.csv``. Each names its
-run in its caption. The filter's response plot needs the ac bench at all
-three corners, and at slow_cold that bench found no operating point, so the
-plot was not drawn for this circuit.
+the CI run of commit bbbddf3, and from ``runs/crossings.csv``. Each names its
+run in its caption.
+
+.. figure:: datasheet/filter_response.png
+
+   Gain from VMON to the band-pass output in both ranges at the three
+   corners (bench ac).
 
 .. figure:: datasheet/threshold_corners.png
 
@@ -673,7 +677,7 @@ plot was not drawn for this circuit.
 
 .. figure:: layout_hiprim_replica_tap.png
 
-   hiprim_replica_tap, 24.0 x 182.2 um.
+   hiprim_replica_tap, 24.0 x 194.3 um.
 
 .. figure:: layout_hiprim_comparator.png
 
@@ -692,7 +696,7 @@ Sources of the figures
      - Command
      - Netlists
    * - Extracted
-     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on a clean clone of commit 8e72d69
+     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on a clean clone of commit bbbddf3
      - drawn core extracted, other blocks as schematics
    * - Model at tt
      - the model bench, ``python3 -m model.bench``, in the same CI run

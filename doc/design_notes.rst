@@ -658,7 +658,11 @@ CI with the flattened chain
    now reads the release level after each ramp, and the crossings
    configuration runs five more threshold cases, two of them cold with a
    second pass in the 20 MHz range. The run of commit 79a4cdb, alone on
-   the machine until its last minutes, took 2101 s.
+   the machine until its last minutes, took 2101 s. A clean clone of
+   commit 9622036 on an idle machine took 1717 s, and one of commit
+   bbbddf3, with the smaller tap and the ac and noise benches started from
+   the power-up state, 1687 s with ``make two-tone`` on two cores beside it
+   (hiprim 1326 s, hiprim_crossings 299 s).
 
 Model
 -----

@@ -312,15 +312,15 @@ tones on VDD with VMON quiet.
      - At ff, 1.08 V, 125 C with wcs passives and IBIAS at 1.1 times the
        threshold read 25.8 and 25.3 mV pp, past the window of 13 to 25.
      - serious
-     - The chain's gain is flattened over temperature (V6), and the tap
-       places the threshold between the crossings' two ends. With IBIAS at
-       0.9 and 1.1 times the crossings span more than the window.
+     - The chain's gain is flattened over temperature (V6), the gain ahead
+       of the detector is lowered so that the second stage compresses less
+       at the window's upper end, and the tap places the threshold between
+       the crossings' two ends (design notes, "Less gain ahead of a smaller
+       tap").
      - crossing_threshold_window_low and _high at ff_hot_low_ibias_1.1, and
        crossing_low_ibias_window_low and _high at ff, 1.32 V, -40 C, bcs
        passives with IBIAS at 0.9 times, in
-       ``signoff/hiprim_crossings.toml``, and ``make crossings``. The second
-       pair reads 12.54 and 12.02 mV pp, below the window, and stands in
-       ``signoff/pending``.
+       ``signoff/hiprim_crossings.toml``, and ``make crossings``.
    * - V3
      - The detector pair was drawn side by side (dummy, M1S, M1R, dummy and
        MB1, M2S, M2R, MB2), so a gradient offsets the two detectors.
@@ -335,8 +335,8 @@ tones on VDD with VMON quiet.
      - The threshold at tt read 15.5 to 15.9 mV pp, not 18.
      - minor
      - The untrimmed threshold is placed by the tap where the window holds
-       at the crossings' two ends, which leaves it below 17 at tt. A trimmed
-       threshold at 18 needs the tap DAC, which is not built yet.
+       at the crossings' two ends, near 17 mV pp at tt. A trimmed threshold
+       at 18 needs the tap DAC, which is not built yet.
      - threshold_window_low and _high at every corner and crossing. The trim
        bench that would cover the trimmed figure is not built yet
        (``signoff/pending``, trimmed_threshold).
@@ -360,7 +360,8 @@ tones on VDD with VMON quiet.
      - A tone on VDD at the centre set FLAG from 60 mV pp (2 MHz range) and
        80 mV pp (20 MHz range) with VMON quiet.
      - minor
-     - None in the circuit. The datasheet gives the level.
+     - The replica gate takes VBP through a low-pass. The datasheet gives
+       the level.
      - ``make vdd-tone`` (``runs/vdd_tone.csv``) and the datasheet.
 
 Review of the plan for the modes

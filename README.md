@@ -1,9 +1,9 @@
 # HIPRIM supply ripple monitor
 
-HIPRIM is a hard macro on IHP SG13G2 that watches a 1.2 V rail and raises FLAG when the ripple in a selected band passes about 15 mV pp at 27 C. The RANGE pin selects a band centred at 2 MHz or at 20 MHz. The threshold is not trimmed yet: a trim per range and a readout of the ripple are later modes, not built. A replica detector, identical to the signal detector but fed no signal, tracks process, supply and temperature, and a tap on its resistor string sets the threshold below its rest level. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rhigh, rppd and cap_cmim, and the macro is simulated whole in ngspice. The detector pair, the replica tap and the comparator are drawn in Magic and run extracted in every macro bench.
+HIPRIM is a hard macro on IHP SG13G2 that watches a 1.2 V rail and raises FLAG when the ripple in a selected band passes about 17 mV pp at 27 C. The RANGE pin selects a band centred at 2 MHz or at 20 MHz. The threshold is not trimmed yet: a trim per range and a readout of the ripple are later modes, not built. A replica detector, identical to the signal detector but fed no signal, tracks process, supply and temperature, and a tap on its resistor string sets the threshold below its rest level. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rhigh, rppd and cap_cmim, and the macro is simulated whole in ngspice. The detector pair, the replica tap and the comparator are drawn in Magic and run extracted in every macro bench.
 
 ```
-VMON ─┤Cc├─ band-pass (gm-C biquad, x4) ─┤├─ gain x2.5 ─┤├─ gain x2.5 ─┤C3├─ signal detector ── string top (INS) ──┐
+VMON ─┤Cc├─ band-pass (gm-C biquad, x4) ─┤├─ gain x2.1 ─┤├─ gain x2.1 ─┤C3├─ signal detector ── string top (INS) ──┐
                  ↑ RANGE switches C1, C2                                                                  comparator ── FLAG
                                          quiet node ─┤C3├─ replica detector ── string tap (INR) ────────┘    ↑
 IBIAS ── bias: tails, detector currents, VCM, VBP                                      hold (power-up and RANGE edges)
@@ -13,53 +13,53 @@ The rail reaches the filter through a 2 pF MIM coupler. The band-pass filter is 
 
 ## Results
 
-The macro's figures come from two kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell gives the extracted-core figure, then the model's figure where the model makes one. The extracted-core figures are from `signoff run signoff/hiprim.toml`, run by `.ci/run` on a clean clone of commit 8e72d69, where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics (the sign-off command labels such mixed runs "schematic" in its tables). The model's figures come from the model bench (`python3 -m model.bench`), which fits the Python model to block simulations with the drawn core extracted: at tt in the same CI run, and at slow_cold and fast_hot from `make model-corners` (`runs/model_corners.txt`). Schematic-only runs of every bench were not made for this circuit. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum and its source.
+The macro's figures come from two kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell gives the extracted-core figure, then the model's figure where the model makes one. The extracted-core figures are from `signoff run signoff/hiprim.toml`, run by `.ci/run` on a clean clone of commit bbbddf3, where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics (the sign-off command labels such mixed runs "schematic" in its tables). The model's figures come from the model bench (`python3 -m model.bench`), which fits the Python model to block simulations with the drawn core extracted: at tt in the same CI run, and at slow_cold and fast_hot from `make model-corners` (`runs/model_corners.txt`). Schematic-only runs of every bench were not made for this circuit. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum and its source.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| 1, 2: set time, 40 mV pp at the 2 MHz centre | at most 5 us | 1.02 us | 1.32 us | 1.03 us | flag_low |
+| 1, 2: set time, 40 mV pp at the 2 MHz centre | at most 5 us | 1.12 us | 1.38 us | 1.12 us | flag_low |
 | 1, 2: stays low, 8 mV pp at the 2 MHz centre | at least 10 us | 10.5 us | 10.5 us | 10.5 us | flag_low |
-| 1, 2: set time, 40 mV pp at the 20 MHz centre | at most 1 us | 0.181 us | 0.224 us | 0.197 us | flag_high |
+| 1, 2: set time, 40 mV pp at the 20 MHz centre | at most 1 us | 0.195 us | 0.231 us | 0.212 us | flag_high |
 | 1, 2: stays low, 8 mV pp at the 20 MHz centre | at least 2 us | 2.1 us | 2.1 us | 2.1 us | flag_high |
 | 3: stays low, 60 mV pp at 200 kHz and 20 MHz, 2 MHz range | at least 20 and 10 us | 20.5 and 10.5 us | 20.5 and 10.5 us | 20.5 and 10.5 us | reject_low |
 | 3: stays low, 60 mV pp at 2 MHz and 200 MHz, 20 MHz range | at least 2 us | 2.1 and 2.1 us | 2.1 and 2.1 us | 2.1 and 2.1 us | reject_high |
-| 4: centre, 2 MHz range | 1.3 to 3.1 MHz | 2.011 / 2.011 MHz | no value / 1.780 MHz | 2.246 / 2.253 MHz | ac; model |
-| 4: centre, 20 MHz range | 13 to 31 MHz | 20.10 / 19.74 MHz | no value / 18.01 MHz | 21.84 / 21.26 MHz | ac; model |
-| filter Q, 2 MHz range | at least 1.5 | 2.51 / 2.46 | no value / 2.42 | 2.30 / 2.26 | ac; model |
-| filter Q, 20 MHz range | at least 1.5 | 2.58 / 2.57 | no value / 2.35 | 2.47 / 2.50 | ac; model |
-| 5: threshold sigma, 30 samples, 2 MHz and 20 MHz ranges | at most 2 mV pp (stretch 1) |  | 0.98 and 0.97 mV pp |  | threshold |
-| 6: supply current, IBIAS included | at most 500 uA | 314.5 uA |  |  | supply |
-| 7: model against transistors, larger of the two ranges | at most 3 mV pp | 0.77 mV pp | 1.00 mV pp | 1.01 mV pp | model |
-| stretch: input-referred noise, 2 MHz range | at most 300 uV rms | 85 / 86 uV | no value / 82 uV | 93 / 96 uV | noise; model |
-| stretch: input-referred noise, 20 MHz range | at most 300 uV rms | 205 / 202 uV | no value / 200 uV | 218 / 214 uV | noise; model |
+| 4: centre, 2 MHz range | 1.3 to 3.1 MHz | 2.011 / 2.011 MHz | 1.782 / 1.780 MHz | 2.247 / 2.253 MHz | ac; model |
+| 4: centre, 20 MHz range | 13 to 31 MHz | 20.11 / 19.74 MHz | 18.25 / 18.01 MHz | 21.84 / 21.26 MHz | ac; model |
+| filter Q, 2 MHz range | at least 1.5 | 2.51 / 2.46 | 2.48 / 2.42 | 2.30 / 2.26 | ac; model |
+| filter Q, 20 MHz range | at least 1.5 | 2.58 / 2.57 | 2.39 / 2.35 | 2.46 / 2.50 | ac; model |
+| 5: threshold sigma, 30 samples, 2 MHz and 20 MHz ranges | at most 2 mV pp (stretch 1) |  | 1.33 and 1.32 mV pp |  | threshold |
+| 6: supply current, IBIAS included | at most 500 uA | 314.6 uA |  |  | supply |
+| 7: model against transistors, larger of the two ranges | at most 3 mV pp | 0.69 mV pp | 0.72 mV pp | 0.72 mV pp | model |
+| stretch: input-referred noise, 2 MHz range | at most 300 uV rms | 87 / 87 uV | 84 / 84 uV | 95 / 98 uV | noise; model |
+| stretch: input-referred noise, 20 MHz range | at most 300 uV rms | 210 / 205 uV | 208 / 204 uV | 224 / 218 uV | noise; model |
 | ring-down ten periods after a kick, 2 MHz and 20 MHz | at most 0.1 | 0.0006 and 0.0005 | 0.0009 and 0.0004 | 0.0002 and 0.0007 | ring |
 | start-up with RANGE edges: FLAG stays low | at least 60 us | 61 us | 61 us | 61 us | startup |
 | start-up: ready | at most 50 us | 13.0 us | 16.9 us | 10.3 us | startup |
 
-At slow_cold the ac and noise benches found no operating point, so centre, Q and noise have no extracted value there, and those rows stand open in `signoff/pending`; the model bench gives centres of 1.780 and 18.01 MHz and Q of 2.42 and 2.35 there. The project's own rows:
+The ac and noise benches start their operating point from the macro's settled power-up state in each range (`scripts/settled_op.py`), because Newton's method alone found none at slow_cold. The project's own rows:
 
 | Project row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| threshold, 2 MHz range | 13 to 25 mV pp | 15.32 / 15.05 | 19.66 / 19.17 | 14.56 / 13.85 | threshold; model |
-| threshold, 20 MHz range | 13 to 25 mV pp | 15.37 / 14.60 | 20.41 / 19.42 | 14.45 / 13.44 | threshold; model |
-| hysteresis at the pin, 2 MHz and 20 MHz | none | 2.81 and 3.17 mV pp | 2.43 and 2.81 mV pp | 3.91 and 4.24 mV pp | threshold |
-| split of the two ranges' thresholds | at most 10 % | 0.3 % | 3.8 % | 0.8 % | threshold |
+| threshold, 2 MHz range | 13 to 25 mV pp | 16.95 / 16.85 | 20.51 / 20.41 | 16.72 / 16.37 | threshold; model |
+| threshold, 20 MHz range | 13 to 25 mV pp | 16.73 / 16.05 | 21.06 / 20.34 | 16.31 / 15.59 | threshold; model |
+| hysteresis at the pin, 2 MHz and 20 MHz | none | 3.82 and 4.19 mV pp | 2.94 and 3.46 mV pp | 5.56 and 5.97 mV pp | threshold |
+| split of the two ranges' thresholds | at most 10 % | 1.3 % | 2.7 % | 2.5 % | threshold |
 | FLAG edges after the first rise during the ramp | 0 | 0 and 0 | 0 and 0 | 0 and 0 | threshold |
-| reading moved by halving the ramp rate, 2 MHz and 20 MHz | at most 2 % | 1.16 and 1.49 % |  |  | threshold_rate_low, threshold_rate_high |
+| reading moved by halving the ramp rate, 2 MHz and 20 MHz | at most 2 % | 1.09 and 1.49 % |  |  | threshold_rate_low, threshold_rate_high |
 | hold after power-up | 7 to 22 us | 13.0 us | 16.9 us | 10.3 us | startup |
 | FLAG stays low on a 100 us supply ramp | at least 140 us | 140.5 us | 140.5 us | 140.5 us | startup_slow |
 
-The crossings are recorded by `make crossings` (`runs/crossings.md`, drawn core extracted). The threshold stays within 13 to 25 mV pp at every crossing, from 13.12 mV pp at ff, 1.32 V, -40 C with bcs passives to 24.14 mV pp at ff, 1.08 V, 125 C with wcs passives and IBIAS at 1.1 times, and the hold ends within 8.0 to 20.9 us. With IBIAS at 0.9 times at ff, 1.32 V, -40 C, bcs, it reads 12.54 and 12.02 mV pp in CI (`signoff/hiprim_crossings.toml`, commit 8e72d69), below the window: that spread is wider than the window, and the case stands open in `signoff/pending`. The cases that once failed run again in CI in `signoff/hiprim_crossings.toml`.
+The crossings are recorded by `make crossings` (`runs/crossings.md`, drawn core extracted). The threshold stays within 13 to 25 mV pp at every crossing, from 13.17 mV pp at ff, 1.32 V, -40 C with bcs passives and IBIAS at 0.9 times to 24.41 mV pp at ff, 1.08 V, 125 C with wcs passives and IBIAS at 1.1 times, and the hold ends within 8.0 to 20.9 us. The cases that once failed run again in CI in `signoff/hiprim_crossings.toml`.
 
 | Drawn cell | Size | DRC | LVS | Row on the cell, extracted (tt, slow_cold, fast_hot) |
 |---|---|---|---|---|
 | hiprim_detector_pair | 83.3 x 53.0 um | 0 | match | rest mismatch of the two drains at most 2 mV: below 1e-8 mV at all three |
-| hiprim_replica_tap | 24.0 x 182.2 um | 0 | match | tap offset over its resistors' drop, 0.95 to 1.05: 1.002, 1.002, 0.999 |
+| hiprim_replica_tap | 24.0 x 194.3 um | 0 | match | tap offset over its resistors' drop, 0.95 to 1.05: 1.003, 1.003, 1.000 |
 | hiprim_comparator | 54.0 x 30.3 um | 0 | match | hysteresis 5 to 30 mV: 14.9, 11.5, 17.5 mV; offset within 5 mV: -0.10, -0.06, -0.16 mV |
 
 The detector pair is drawn common-centroid: each detector stack and each PMOS source is split in halves in an ABBA row with dummies at both ends, with the two halves' STACK nodes joined. The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the three GDS files, and the rule scripts refuse a cell with nothing on a layer they need. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap from the signal string, is caught by LVS and by the tap-ratio row.
 
-The model's threshold is predicted from block parameters and is not fitted to the threshold itself. `.ci/run` on a clean clone of commit 8e72d69 took 2137 s on 8 cores, against an aim of 30 minutes, with `make vdd-tone` and `make steady-tones` running beside it on two cores; `signoff/hiprim.toml` took 1613 s and `signoff/hiprim_crossings.toml` 441 s. The configurations end SIGNOFF PASS, except `signoff/hiprim.toml` and `signoff/hiprim_crossings.toml`, which end SIGNOFF OPEN with only the items of `signoff/pending` failing: centre and Q at slow_cold, and the window with IBIAS at 0.9 times at ff, 1.32 V, -40 C, bcs. The pending list also names the threshold's drift at 1.08 V and the two modes that are not built yet.
+The model's threshold is predicted from block parameters and is not fitted to the threshold itself. `.ci/run` on a clean clone of commit bbbddf3 took 1687 s on 8 cores, against an aim of 30 minutes, with `make two-tone` running beside it on two cores; `signoff/hiprim.toml` took 1326 s and `signoff/hiprim_crossings.toml` 299 s. Every configuration ends SIGNOFF PASS. The stretch rows of the threshold sigma (at most 1 mV pp) are missed at 1.33 and 1.32 mV pp, which gates nothing. `signoff/pending` names the threshold's drift over temperature and supply, which leaves 0.88 to 1.12 at four of the twelve cases of `make drift`, and the two modes that are not built yet.
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the VMON pin, so a triangle of 24 mV pp reads like a sine of about 19 mV pp.
 
@@ -98,7 +98,7 @@ Run the tests: the Python tests, the drawn cells and their rule checks, then eve
 
     make test
 
-Both commands first install the Python packages they need (`requirements.txt`) with pip. The longer records are make targets whose results, failures included, are committed under `runs/`. The crossings, drift, two-tone, VDD-tone, steady-tone and model-corner records were written on the circuit of this release; the false-flag record was written before the threshold benches moved the ring and the ramp onto one power-up (commit 9b9fd44) and before the filter and gain stages were flattened over temperature, and was not run again:
+Both commands first install the Python packages they need (`requirements.txt`) with pip. The longer records are make targets whose results, failures included, are committed under `runs/`. The crossings, drift, two-tone, VDD-tone, steady-tone and model-corner records were written on the circuit of this release; the false-flag record was written before the threshold benches moved the ring and the ramp onto one power-up (commit 9b9fd44), before the filter and gain stages were flattened over temperature and before the gain ahead of the detector was lowered, and was not run again:
 
 | Command | Record |
 |---|---|
@@ -130,7 +130,7 @@ Both commands first install the Python packages they need (`requirements.txt`) w
 | `layout/` | the Magic scripts of the drawn cells, the resistor-layer step and the picture script |
 | `rules/` | the KLayout scripts that measure the latch-up rule LU.b and the wide-metal spacing rules |
 | `model/` | the behavioural model (`hiprim_model.py`), its fit to block simulations (`fit.py`), the model bench (`bench.py`), the false-flag odds (`false_flag.py`, `predict.py`) and the threshold reading of the amplitude-ramp record |
-| `scripts/` | the steady-tone, two-tone and false-flag runners, the record writers of the signoff records (`record_figures.py`, `drift_record.py`), the bench timer, and the demonstration and datasheet plots |
+| `scripts/` | the runner that starts the ac and noise benches from the settled power-up state (`settled_op.py`), the steady-tone, two-tone and false-flag runners, the record writers of the signoff records (`record_figures.py`, `drift_record.py`), the bench timer, and the demonstration and datasheet plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list; `signoff/records/` holds the configurations of the crossings and drift records, which CI does not run |
 | `runs/` | records of the make targets that CI does not run |
 | `tests/` | the Python tests, their cases, and the planted faults |
