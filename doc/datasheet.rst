@@ -541,12 +541,12 @@ Interferers and ripple on VDD
 
 A strong tone outside the band still adds a little to the detected
 amplitude, because the second-order filter passes a few percent of it.
-With 60 mV pp at a tenth of the centre in either range, or at ten times the
-2 MHz centre, a tone at the centre set FLAG within 50 us from 0.95 of the tt
-threshold reading, and left it low at 0.90, so such an interferer lowers the
-threshold by 5 to 10 %, about 0.7 to 1.5 mV pp. With 60 mV pp at 200 MHz in
-the 20 MHz range, FLAG set only at the reading itself. A steady tone alone
-at 0.95 of the reading leaves FLAG low for 100 us (``make steady-tones``).
+With 60 mV pp at a tenth of the centre in either range, a tone at the centre
+set FLAG within 50 us from 0.95 of the tt threshold reading and left it low
+at 0.90, so such an interferer lowers the threshold by about 5 %, 0.8 mV pp.
+With 60 mV pp at ten times the centre, FLAG set only at the reading itself.
+A steady tone alone at 0.95 of the reading leaves FLAG low for 100 us
+(``make steady-tones``).
 
 .. list-table::
    :header-rows: 1
@@ -555,20 +555,20 @@ at 0.95 of the reading leaves FLAG low for 100 us (``make steady-tones``).
      - Lowest tone that set FLAG
      - Highest tone that left FLAG low
    * - 2 MHz range, 60 mV pp at 200 kHz
-     - 14.19 mV pp (0.95)
-     - 13.45 mV pp (0.90)
+     - 15.75 mV pp (0.95)
+     - 14.93 mV pp (0.90)
    * - 2 MHz range, 60 mV pp at 20 MHz
-     - 14.08 mV pp (0.95)
-     - 13.33 mV pp (0.90)
+     - 16.38 mV pp (1.00)
+     - 15.56 mV pp (0.95)
    * - 20 MHz range, 60 mV pp at 2 MHz
-     - 14.03 mV pp (0.95)
-     - 13.29 mV pp (0.90)
+     - 15.25 mV pp (0.95)
+     - 14.45 mV pp (0.90)
    * - 20 MHz range, 60 mV pp at 200 MHz
-     - 14.77 mV pp (1.00)
-     - 13.97 mV pp (0.95)
+     - 15.98 mV pp (1.00)
+     - 15.19 mV pp (0.95)
 
 The tone amplitudes are measured at the pin, and the fractions are of the
-threshold bench's reading at tt on schematic netlists, 14.82 and 14.71 mV pp
+threshold bench's reading at tt on schematic netlists, 16.38 and 15.98 mV pp
 (``make two-tone``, ``runs/two_tone.csv``, 50 us a run).
 
 VDD is a quiet analog rail. A tone on VDD at the centre with VMON quiet set
