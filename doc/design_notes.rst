@@ -558,14 +558,17 @@ Compression in the second gain stage
    23.20 and 24.14 mV pp), against 2 to 6 % elsewhere, and the threshold
    bench's reading there moves by only 1.05 % when its ramp takes twice as
    long, so the gap is not ramp lag. At that crossing the detector needs
-   about 245 mV peak at its input, and a steady tone at the 2 MHz centre
-   showed the second stage's fundamental gain falling from 2.54 at 6 mV pp
-   to 2.22 at 23 mV pp at the pin, with 5 % third harmonic. Its output swings
+   about 245 mV peak at its input. The model bench's chain deck, run at that
+   crossing with a steady tone at the 2 MHz centre in place of its ac source
+   (drawn core extracted, a copy outside the project), showed the second
+   stage's fundamental gain falling from 2.54 at 6 mV pp to 2.22 at 23 mV pp
+   at the pin, with 5 % third harmonic. Its output swings
    from 0.21 to 0.67 V around 0.41 V, where the mirror's output device and
    the replica pair device both approach the edge of saturation. Mirror
    devices of 16/2 um and 32/1 um, ten and fourteen tail fingers a side,
-   and a pair of 32 um (third attempt, not kept) left the compression at
-   12 to 20 % at 23 mV pp, and it stayed 13.6 % at 1.32 V. The stage's
+   and a pair of 32 um (third attempt, not kept), each run in the same deck,
+   left the compression at 12 to 20 % at 23 mV pp, and it stayed 13.6 % at
+   1.32 V. The stage's
    topology gives about 0.56 V pp between its two saturation edges at
    1.08 V and 125 C, and the swing that the detector needs at the upper end
    of the window is close to that. Compression raises only the upper end of
@@ -618,9 +621,9 @@ Operating point at slow_cold with the flattened chain
    Cause: the op started from the power-up state converges at once, so the
    circuit has a solution and the solver does not reach it. Each node of the
    hold timer set from a settled power-up run was enough, while the deck's
-   partial hold nodesets with a few of the others added failed again, so it
-   turns on the supply detector near its release level (LOW at 32 mV) rather
-   than on one node. Fix: the ac and noise benches run through
+   partial hold nodesets with a few of the others added failed again. The
+   supply detector sits near its release level there (LOW at 32 mV), and no
+   single node decides it. Fix: the ac and noise benches run through
    ``scripts/settled_op.py``, which powers the macro up in each range
    (``benches/powerup.sp``, 40 us), and gives every node's last value to
    the bench as a nodeset that follows RANGE. The bench's operating point
@@ -629,6 +632,14 @@ Operating point at slow_cold with the flattened chain
    slow_cold``: centres 1.782 and 18.25 MHz, Q 2.481 and 2.387; tt and
    fast_hot give the same centre, Q and noise to the printed digits as
    before (2.011 and 20.10 MHz at tt).
+
+Record verdict in make
+   ``make crossings`` ended in an error after a run whose last line read
+   SIGNOFF PASS, because the record target compared the whole line, which
+   goes on with the run's name and counts, with the two words. Every
+   earlier record run had failed rows, so it had not shown. The target now
+   hands the line to ``scripts/record_figures.py``, which fails a record
+   whose line does not begin with SIGNOFF PASS, after writing it.
 
 Threshold bench at a high centre
    The 20 MHz centre at tt and -40 C is 21.77 MHz, above the 6.7 % that the

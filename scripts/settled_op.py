@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model.bench import SimulationError, environment, prepare, simulate  # noqa: E402
-from model.fit import ParameterError  # noqa: E402
+from model.fit import ParameterError, read_table  # noqa: E402
 
 SKIPPED = {"time", "held", "since"}
 
@@ -33,14 +33,10 @@ def last_point(path):
         raise SettleError(f"{os.path.basename(path)}: not written")
     with open(path) as handle:
         names = handle.readline().split()
-        last = None
-        for line in handle:
-            if line.strip():
-                last = line.split()
-    if last is None or len(last) != len(names):
-        raise SettleError(f"{os.path.basename(path)}: no complete data row")
+    data = read_table(path, len(names))
+
     # Branch currents and the devices' own internal nodes carry '#'
-    values = {name: float(value) for name, value in zip(names, last) if "#" not in name and name not in SKIPPED}
+    values = {name: float(value) for name, value in zip(names, data[-1]) if "#" not in name and name not in SKIPPED}
     if not values:
         raise SettleError(f"{os.path.basename(path)}: no node voltages")
     return values

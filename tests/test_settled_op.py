@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import settled_op  # noqa: E402
+from model.fit import ParameterError  # noqa: E402
 
 
 def write(path, text):
@@ -31,13 +32,19 @@ def test_last_point_refuses_a_missing_file(tmp_path):
 
 def test_last_point_refuses_a_short_row(tmp_path):
     path = write(tmp_path / "settled_low.txt", " time vdd xdut.v1\n 4e-05 1.08\n")
-    with pytest.raises(settled_op.SettleError, match="^settled_low.txt: no complete data row$"):
+    with pytest.raises(ParameterError, match="settled_low.txt: rows do not match the header$"):
         settled_op.last_point(path)
 
 
 def test_last_point_refuses_a_file_of_names_only(tmp_path):
     path = write(tmp_path / "settled_low.txt", " time vdd xdut.v1\n")
-    with pytest.raises(settled_op.SettleError, match="^settled_low.txt: no complete data row$"):
+    with pytest.raises(ParameterError, match="settled_low.txt: no data rows$"):
+        settled_op.last_point(path)
+
+
+def test_last_point_refuses_a_diverged_state(tmp_path):
+    path = write(tmp_path / "settled_low.txt", " time vdd xdut.v1\n 4e-05 1.08 nan\n")
+    with pytest.raises(ParameterError, match="settled_low.txt: rows do not match the header$"):
         settled_op.last_point(path)
 
 
