@@ -673,7 +673,8 @@ CI with the flattened chain
    commit 9622036 on an idle machine took 1717 s, and one of commit
    bbbddf3, with the smaller tap and the ac and noise benches started from
    the power-up state, 1687 s with ``make two-tone`` on two cores beside it
-   (hiprim 1326 s, hiprim_crossings 299 s).
+   (hiprim 1326 s, hiprim_crossings 299 s), and one of commit a974392 on
+   an idle machine 1319 s (hiprim 1008 s, hiprim_crossings 258 s).
 
 Model
 -----

@@ -59,7 +59,7 @@ The crossings are recorded by `make crossings` (`runs/crossings.md`, drawn core 
 
 The detector pair is drawn common-centroid: each detector stack and each PMOS source is split in halves in an ABBA row with dummies at both ends, with the two halves' STACK nodes joined. The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the three GDS files, and the rule scripts refuse a cell with nothing on a layer they need. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap from the signal string, is caught by LVS and by the tap-ratio row.
 
-The model's threshold is predicted from block parameters and is not fitted to the threshold itself. `.ci/run` on a clean clone of commit bbbddf3 took 1687 s on 8 cores, against an aim of 30 minutes, with `make two-tone` running beside it on two cores; `signoff/hiprim.toml` took 1326 s and `signoff/hiprim_crossings.toml` 299 s. Every configuration ends SIGNOFF PASS. The stretch rows of the threshold sigma (at most 1 mV pp) are missed at 1.33 and 1.32 mV pp, which gates nothing. `signoff/pending` names the threshold's drift over temperature and supply, which leaves 0.88 to 1.12 at four of the twelve cases of `make drift`, and the two modes that are not built yet.
+The model's threshold is predicted from block parameters and is not fitted to the threshold itself. `.ci/run` on a clean clone of commit a974392, which changes no circuit after bbbddf3 and reads the settled state with the model's table reader, took 1319 s on 8 cores on an otherwise idle machine, against an aim of 30 minutes; `signoff/hiprim.toml` took 1008 s and `signoff/hiprim_crossings.toml` 258 s. The run of bbbddf3 took 1687 s with `make two-tone` beside it on two cores. Every configuration ends SIGNOFF PASS. The stretch rows of the threshold sigma (at most 1 mV pp) are missed at 1.33 and 1.32 mV pp, which gates nothing. `signoff/pending` names the threshold's drift over temperature and supply, which leaves 0.88 to 1.12 at four of the twelve cases of `make drift`, and the two modes that are not built yet.
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the VMON pin, so a triangle of 24 mV pp reads like a sine of about 19 mV pp.
 
