@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 4
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 
-.PHONY: setup demo test pytest layout rules signoff crossings drift steady-tones two-tone vdd-tone false-flags model-corners datasheet-plots clean
+.PHONY: setup demo test pytest layout rules signoff crossings drift trim-record steady-tones two-tone vdd-tone false-flags model-corners datasheet-plots clean
 
 # Install the Python packages the model, the reading and the plots import
 setup:
@@ -23,7 +23,7 @@ pytest:
 
 # Drawn cells: Magic writes the GDS, then the resistor layers it leaves out are added
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := hiprim_detector_pair hiprim_replica_tap hiprim_comparator
+DRAWN := hiprim_detector_pair hiprim_replica_tap hiprim_comparator hiprim_tap_mux
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/add_resistor_layers.py
@@ -68,6 +68,15 @@ drift: layout
 	$(call record,drift); \
 	$(PYTHON) scripts/drift_record.py build/signoff/hiprim_drift_record runs/drift.txt \
 	  --command "make drift (signoff run signoff/records/drift.toml)" || status=1; exit $$status
+
+# Threshold at codes spread over the DAC at tt, and the model's trim codes at
+# each process's 27 C and 1.2 V: runs/trim.{md,csv,txt}. FOUND names a signoff
+# run of signoff/hiprim.toml whose trim bench's codes are listed beside them.
+FOUND ?= build/signoff/hiprim
+trim-record: layout
+	$(call record,trim); \
+	$(PYTHON) scripts/trim_record.py build/signoff/hiprim_trim_record runs/trim.txt --found $(FOUND) \
+	  --command "make trim-record (signoff run signoff/records/trim.toml)" || status=1; exit $$status
 
 # Steady tones 5 % around the tt threshold for 100 us: runs/steady_tones.csv
 steady-tones:

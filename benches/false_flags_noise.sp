@@ -9,6 +9,8 @@
 .include netlists/hiprim_gain_stage.spice
 .include netlists/hiprim_detector_pair.spice
 .include netlists/hiprim_replica_tap.spice
+.include netlists/hiprim_tap_mux.spice
+.include netlists/hiprim_trim_select.spice
 .include netlists/hiprim_comparator.spice
 .include netlists/hiprim_bias.spice
 .include netlists/hiprim_hold.spice

@@ -50,5 +50,42 @@ RIB ibias 0 10meg
 RRNG rsrc range 1k
 CFLAG flag 0 50f
 
-XDUT vdd 0 vmon ibias range flag hiprim
+* Trim codes through 1 kohm, each bit at the supply's level
+* trim_low and trim_high come from the configuration (benches/trim_nominal.inc
+* sets CODE_NOMINAL, a record's corner may set its own) or from a deck's
+* alterparam. A trim search alters the bit sources VTLB0 to VTHB4 while a
+* run is stopped.
+VTLB0 tlb0 0 {floor(trim_low/1) - 2*floor(trim_low/2)}
+VTLB1 tlb1 0 {floor(trim_low/2) - 2*floor(trim_low/4)}
+VTLB2 tlb2 0 {floor(trim_low/4) - 2*floor(trim_low/8)}
+VTLB3 tlb3 0 {floor(trim_low/8) - 2*floor(trim_low/16)}
+VTLB4 tlb4 0 {floor(trim_low/16) - 2*floor(trim_low/32)}
+VTHB0 thb0 0 {floor(trim_high/1) - 2*floor(trim_high/2)}
+VTHB1 thb1 0 {floor(trim_high/2) - 2*floor(trim_high/4)}
+VTHB2 thb2 0 {floor(trim_high/4) - 2*floor(trim_high/8)}
+VTHB3 thb3 0 {floor(trim_high/8) - 2*floor(trim_high/16)}
+VTHB4 thb4 0 {floor(trim_high/16) - 2*floor(trim_high/32)}
+BTL0 tlsrc0 0 V = v(vdd_ramp)*v(tlb0)
+RTL0 tlsrc0 trim_low0 1k
+BTL1 tlsrc1 0 V = v(vdd_ramp)*v(tlb1)
+RTL1 tlsrc1 trim_low1 1k
+BTL2 tlsrc2 0 V = v(vdd_ramp)*v(tlb2)
+RTL2 tlsrc2 trim_low2 1k
+BTL3 tlsrc3 0 V = v(vdd_ramp)*v(tlb3)
+RTL3 tlsrc3 trim_low3 1k
+BTL4 tlsrc4 0 V = v(vdd_ramp)*v(tlb4)
+RTL4 tlsrc4 trim_low4 1k
+BTH0 thsrc0 0 V = v(vdd_ramp)*v(thb0)
+RTH0 thsrc0 trim_high0 1k
+BTH1 thsrc1 0 V = v(vdd_ramp)*v(thb1)
+RTH1 thsrc1 trim_high1 1k
+BTH2 thsrc2 0 V = v(vdd_ramp)*v(thb2)
+RTH2 thsrc2 trim_high2 1k
+BTH3 thsrc3 0 V = v(vdd_ramp)*v(thb3)
+RTH3 thsrc3 trim_high3 1k
+BTH4 thsrc4 0 V = v(vdd_ramp)*v(thb4)
+RTH4 thsrc4 trim_high4 1k
+
+XDUT vdd 0 vmon ibias range flag trim_low0 trim_low1 trim_low2 trim_low3 trim_low4
++ trim_high0 trim_high1 trim_high2 trim_high3 trim_high4 hiprim
 

@@ -2,29 +2,33 @@
 
 # Device sizes (um), from netlists/hiprim_replica_tap.spice
 set resistor_width 1.0
-set upper_length 26.69
-set tap_length 30.13
-set lower_length 857.3
-set upper_segments 2
-set tap_segments 1
-set lower_segments 5
+set fixed_rhigh_length 16.00
+set fixed_rppd_length 18.01
+set unit_rhigh_length 0.96
+set unit_rppd_length 0.94
+set unit_count 31
+set lower_length 702.7
+set lower_segments 10
 set switch_width 1.0
 set switch_length 0.13
 
 # Placement (um)
 set cell hiprim_replica_tap
 set output build/layout/$cell.gds
+set left 3.0
+set unit_bottom 4.6
 set bar_space 0.48
+set unit_gap 1.0
 set tie_clearance 1.2
-set track_pitch 0.8
+set tap_band 3.6
 set track_width 0.3
 set stub_width 0.2
 set edge_gap 0.5
 set ring_width 0.36
 
-# Check the segment counts, since the wiring puts the string ends and INR on fixed sides
-if {$upper_segments % 2 != 0 || $tap_segments % 2 != 1 || ($tap_segments + $lower_segments) % 2 != 0} {
-    error "upper_segments must be even, tap_segments odd and tap_segments + lower_segments even"
+# Check the segment count, since both lower sections end on the side where they start
+if {$lower_segments % 2 != 0} {
+    error "lower_segments must be even"
 }
 
 proc grid {value} {
@@ -80,9 +84,13 @@ proc device {name draw terminals parameters} {
     select clear
 }
 
-# Place a device cell by its origin
-proc place {name x y} {
-    getcell $name child 0 0 parent [grid $x] [grid $y]
+# Place a device cell by its origin, turned a quarter if asked
+proc place {name x y {orientation 0}} {
+    if {$orientation == 0} {
+        getcell $name child 0 0 parent [grid $x] [grid $y]
+    } else {
+        getcell $name $orientation child 0 0 parent [grid $x] [grid $y]
+    }
 }
 
 # Find a terminal of a device placed at x y
@@ -111,14 +119,64 @@ proc resistor_cell {kind length} {
     return "hiprim_replica_tap_${kind}_[string map {. p} $length]"
 }
 
+# Order one array: pairs alternate (A B)(B A), with a dummy at each end.
+# Returns position -> {string segment}; segment 0 is a dummy.
+proc array_order {count first} {
+    set second [expr {$first eq "signal" ? "replica" : "signal"}]
+    set order [dict create 0 {dummy 0} [expr {2 * $count + 1}] {dummy 0}]
+    for {set segment 1} {$segment <= $count} {incr segment} {
+        set position [expr {2 * $segment - 1}]
+        set pair [expr {$segment % 2 ? [list $first $second] : [list $second $first]}]
+        dict set order $position [list [lindex $pair 0] $segment]
+        dict set order [expr {$position + 1}] [list [lindex $pair 1] $segment]
+    }
+    return $order
+}
+
+# Find a segment in its array
+proc position {order string segment} {
+    dict for {key value} $order {
+        if {$value eq [list $string $segment]} {return $key}
+    }
+    error "no $string segment $segment"
+}
+
+# Join the lower array's segments into two strings, turning at alternate
+# ends. Heads sit in head(lower,row,end) as {x y}.
+proc join_strings {order count first_end other_end} {
+    global head head_half
+    for {set segment 1} {$segment < $count} {incr segment} {
+        set end [expr {$segment % 2 ? $first_end : $other_end}]
+        foreach string {signal replica} {
+            set from [position $order $string $segment]
+            set to [position $order $string [expr {$segment + 1}]]
+            lassign $head(lower,$from,$end) x y1
+            lassign $head(lower,$to,$end) x y2
+            if {abs($to - $from) == 1} {
+                # Adjacent bars: Metal1 across both heads
+                rect m1 [expr {$x - 0.1}] [expr {min($y1, $y2) - $head_half}] \
+                    [expr {$x + 0.1}] [expr {max($y1, $y2) + $head_half}]
+            } else {
+                # Bars three apart: Metal2 over the pair between
+                via1 $x $y1
+                via1 $x $y2
+                rect m2 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] \
+                    [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
+            }
+        }
+    }
+}
+
 # Build the device cells
+puts "$cell: drawing the devices"
 set resistor_common [list w $resistor_width bar 0 guard 0 vias 0 doports 1]
-set upper_bars [segments $upper_length $upper_segments]
-set tap_bars [concat [segments $tap_length $tap_segments] [segments $lower_length $lower_segments]]
-foreach length [lsort -unique $upper_bars] {
+set fixed_rhigh_length [format %.2f $fixed_rhigh_length]
+set fixed_rppd_length [format %.2f $fixed_rppd_length]
+set lower_bars [segments $lower_length $lower_segments]
+foreach length [list $fixed_rhigh_length $unit_rhigh_length] {
     device [resistor_cell rhigh $length] rhigh_draw {R1 R2} [dict merge [sg13g2::rhigh_defaults] $resistor_common [list l $length]]
 }
-foreach length [lsort -unique $tap_bars] {
+foreach length [lsort -unique [concat $fixed_rppd_length $lower_bars $unit_rppd_length]] {
     device [resistor_cell rppd $length] rppd_draw {R1 R2} [dict merge [sg13g2::rppd_defaults] $resistor_common [list l $length]]
 }
 
@@ -134,125 +192,169 @@ load $cell
 set pitch [expr {$resistor_width + $bar_space}]
 set half_width [expr {$resistor_width / 2.0}]
 set head_half [expr {$resistor_width / 2.0 - 0.02}]
-
-# Order one array: pairs alternate (S R)(R S), with a dummy at each end.
-# Returns position -> {string segment}; segment 0 is a dummy.
-proc array_order {count} {
-    set order [dict create 0 {dummy 0} [expr {2 * $count + 1}] {dummy 0}]
-    for {set segment 1} {$segment <= $count} {incr segment} {
-        set first [expr {2 * $segment - 1}]
-        if {$segment % 2} {
-            dict set order $first [list signal $segment]
-            dict set order [expr {$first + 1}] [list replica $segment]
-        } else {
-            dict set order $first [list replica $segment]
-            dict set order [expr {$first + 1}] [list signal $segment]
-        }
-    }
-    return $order
+# A head's contact row lies this far inside the end of the bar's cell
+set head_inset 0.15
+proc column {index} {
+    global left pitch
+    return [expr {$left + $index * $pitch}]
 }
 
-# Find a segment in its array
-proc position {order string segment} {
-    dict for {key value} $order {
-        if {$value eq [list $string $segment]} {return $key}
+# Place the unit array, one unit to a column with its rhigh over its rppd
+puts "$cell: placing $unit_count units in each string"
+set unit_order [array_order $unit_count signal]
+set unit_last [expr {2 * $unit_count + 1}]
+set unit_rhigh [resistor_cell rhigh $unit_rhigh_length]
+set unit_rppd [resistor_cell rppd $unit_rppd_length]
+set rppd_middle [expr {$unit_bottom - [lindex $points($unit_rppd,box) 1]}]
+set rppd_top [expr {$rppd_middle + [lindex $points($unit_rppd,box) 3]}]
+set rhigh_middle [expr {$rppd_top + $unit_gap - [lindex $points($unit_rhigh,box) 1]}]
+set rhigh_top [expr {$rhigh_middle + [lindex $points($unit_rhigh,box) 3]}]
+set unit_in [point $unit_rhigh R1 0 $rhigh_middle y]
+set unit_turn_high [point $unit_rhigh R2 0 $rhigh_middle y]
+set unit_turn_low [point $unit_rppd R1 0 $rppd_middle y]
+set unit_out [point $unit_rppd R2 0 $rppd_middle y]
+for {set index 0} {$index <= $unit_last} {incr index} {
+    set x [column $index]
+    place $unit_rhigh $x $rhigh_middle
+    place $unit_rppd $x $rppd_middle
+    if {$index == 0 || $index == $unit_last} {
+        rect m1 [expr {$x - 0.15}] [expr {$unit_out - 0.1}] [expr {$x + 0.15}] [expr {$unit_in + 0.1}]
+    } else {
+        rect m1 [expr {$x - 0.15}] [expr {$unit_turn_low - 0.1}] [expr {$x + 0.15}] [expr {$unit_turn_high + 0.1}]
     }
-    error "no $string segment $segment"
 }
 
-# Place the tap array (rppd): bars stand on a common bottom edge
-set tap_count [llength $tap_bars]
-set tap_order [array_order $tap_count]
-set bottom 3.0
-set left 3.0
-set tap_top 0
-set tap_floor $bottom
-for {set index 0} {$index <= 2 * $tap_count + 1} {incr index} {
-    lassign [dict get $tap_order $index] string segment
-    set length [lindex $tap_bars [expr {$segment == 0 ? [llength $tap_bars] - 1 : $segment - 1}]]
+# Lay the two tracks that carry each unit's foot to the next unit's head
+set track(replica) [expr {$rhigh_top + 0.6}]
+set track(signal) [expr {$track(replica) + 0.65}]
+set upper_bottom [expr {$rhigh_top + 2.3}]
+foreach string {signal replica} {
+    for {set unit 1} {$unit < $unit_count} {incr unit} {
+        set from [column [position $unit_order $string $unit]]
+        set to [column [position $unit_order $string [expr {$unit + 1}]]]
+        via1 [expr {$from + 0.3}] $unit_out
+        rect m2 [expr {$from + 0.2}] $unit_out [expr {$from + 0.4}] $track($string)
+        via2 [expr {$from + 0.3}] $track($string)
+        rect m3 [expr {$from + 0.3}] [expr {$track($string) - $track_width / 2}] \
+            [expr {$to - 0.3}] [expr {$track($string) + $track_width / 2}]
+        via2 [expr {$to - 0.3}] $track($string)
+        rect m2 [expr {$to - 0.4}] $unit_in [expr {$to - 0.2}] $track($string)
+        via1 [expr {$to - 0.3}] $unit_in
+    }
+}
+
+# Place the fixed parts over the left end of the unit array. Each stays one
+# bar, as in the schematic, because a split adds a pair of heads (about
+# 230 ohm) to every tap. The rppd takes columns 0 to 3, each string's bar over
+# its unit 1, and the rhigh is mirrored at columns 5 to 8.
+puts "$cell: placing the fixed parts"
+set fixed_order [array_order 1 signal]
+set fixed_last 3
+foreach {array kind length first_column step} [list fixed_rppd rppd $fixed_rppd_length 0 1 fixed_rhigh rhigh $fixed_rhigh_length 8 -1] {
+    set name [resistor_cell $kind $length]
+    set y [expr {$upper_bottom - [lindex $points($name,box) 1]}]
+    set fixed_top($kind) [expr {$y + [lindex $points($name,box) 3]}]
+    for {set index 0} {$index <= $fixed_last} {incr index} {
+        set x [column [expr {$first_column + $step * $index}]]
+        place $name $x $y
+        set head($array,$index,top) [list $x [point $name R1 $x $y y]]
+        set head($array,$index,bottom) [list $x [point $name R2 $x $y y]]
+    }
+}
+
+# Turn both strings at the bottom, the replica on Metal2 across the heads
+# and the signal on a Metal1 loop under it
+lassign $head(fixed_rhigh,[position $fixed_order replica 1],bottom) from_x fixed_foot
+lassign $head(fixed_rppd,[position $fixed_order replica 1],bottom) to_x
+via1 $from_x $fixed_foot
+via1 $to_x $fixed_foot
+rect m2 [expr {$to_x - 0.15}] [expr {$fixed_foot - 0.15}] [expr {$from_x + 0.15}] [expr {$fixed_foot + 0.15}]
+lassign $head(fixed_rhigh,[position $fixed_order signal 1],bottom) from_x
+lassign $head(fixed_rppd,[position $fixed_order signal 1],bottom) to_x
+set loop_y [expr {$fixed_foot - 0.7}]
+foreach x [list $from_x $to_x] {
+    rect m1 [expr {$x - 0.1}] [expr {$loop_y - 0.1}] [expr {$x + 0.1}] $fixed_foot
+}
+rect m1 [expr {$to_x - 0.1}] [expr {$loop_y - 0.1}] [expr {$from_x + 0.1}] [expr {$loop_y + 0.1}]
+
+# Drop the fixed part's ends onto unit 1, on Metal3 past the replica's turn
+# and then on Metal2 across the tracks. TAP0 runs on down to the tap band.
+set fixed_drop [expr {$upper_bottom - 0.4}]
+foreach string {signal replica} {
+    lassign $head(fixed_rppd,[position $fixed_order $string 1],top) x y
+    set x [expr {$x - 0.3}]
+    via1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.35}]
+    via2 $x $y
+    rect m3 [expr {$x - 0.1}] $fixed_drop [expr {$x + 0.1}] $y
+    via2 $x $fixed_drop
+    set unit_x [expr {[column [position $unit_order $string 1]] - 0.3}]
+    if {abs($unit_x - $x) > 0.001} {
+        error "the fixed $string part does not end over unit 1"
+    }
+    rect m2 [expr {$x - 0.1}] $unit_in [expr {$x + 0.1}] $fixed_drop
+    via1 $x $unit_in
+}
+
+# Tie the fixed arrays' dummies together on Metal2 across their middle
+set fixed_middle [expr {($upper_bottom + $fixed_top(rhigh)) / 2.0}]
+set dummy_columns {}
+foreach array {fixed_rppd fixed_rhigh} {
+    foreach index [list 0 $fixed_last] {
+        lassign $head($array,$index,top) x top_y
+        lassign $head($array,$index,bottom) x bottom_y
+        rect m1 [expr {$x - 0.15}] [expr {$bottom_y - 0.1}] [expr {$x + 0.15}] [expr {$top_y + 0.1}]
+        via1 $x $fixed_middle
+        lappend dummy_columns $x
+    }
+}
+set dummy_columns [lsort -real $dummy_columns]
+rect m2 [lindex $dummy_columns 0] [expr {$fixed_middle - 0.15}] [lindex $dummy_columns end] [expr {$fixed_middle + 0.15}]
+
+# Place the lower array on its side over the rest of the unit array, right
+# edges flush. Each string enters at the right from unit 31 below it.
+puts "$cell: placing the lower sections"
+set lower_order [array_order $lower_segments replica]
+set lower_last [expr {2 * $lower_segments + 1}]
+set lower_right [expr {[column $unit_last] + $half_width}]
+set lower_left $lower_right
+for {set index 0} {$index <= $lower_last} {incr index} {
+    lassign [dict get $lower_order $index] string segment
+    set length [lindex $lower_bars [expr {$segment == 0 ? [llength $lower_bars] - 1 : $segment - 1}]]
     set name [resistor_cell rppd $length]
-    set x [expr {$left + $index * $pitch}]
-    place $name $x [expr {$bottom + $length / 2.0}]
-    set tap_x($index) $x
-    set tap_head($index,top) [point $name R1 $x [expr {$bottom + $length / 2.0}] y]
-    set tap_head($index,bottom) [point $name R2 $x [expr {$bottom + $length / 2.0}] y]
-    set tap_top [expr {max($tap_top, $bottom + $length / 2.0 + [lindex $points($name,box) 3])}]
-    set tap_floor [expr {min($tap_floor, $bottom + $length / 2.0 + [lindex $points($name,box) 1])}]
+    set reach [lindex $points($name,box) 3]
+    set x [expr {$lower_right - $reach}]
+    set y [expr {$upper_bottom + $half_width + $index * $pitch}]
+    place $name $x $y 90
+    set head(lower,$index,left) [list [expr {$x - $reach + $head_inset}] $y]
+    set head(lower,$index,right) [list [expr {$x + $reach - $head_inset}] $y]
+    set lower_left [expr {min($lower_left, $x - $reach)}]
+}
+set lower_top [expr {$upper_bottom + $lower_last * $pitch + $resistor_width}]
+join_strings $lower_order $lower_segments left right
+if {$lower_left < [lindex $dummy_columns end] + $half_width + 2.0} {
+    error "the lower array runs into the fixed arrays"
 }
 
-# Lay the channel tracks above the tap array
-set channel_signal_d [expr {$tap_top + 0.8}]
-set channel_replica_d [expr {$channel_signal_d + $track_pitch}]
-set channel_replica_top [expr {$channel_replica_d + $track_pitch}]
-set channel_ins [expr {$channel_replica_top + $track_pitch}]
-
-# Place the upper array (rhigh) above the channel, mirrored so its exits
-# sit over the tap array's entries
-set upper_count [llength $upper_bars]
-set upper_order [array_order $upper_count]
-set upper_bottom [expr {$channel_ins + 1.2}]
-set upper_top 0
-for {set index 0} {$index <= 2 * $upper_count + 1} {incr index} {
-    lassign [dict get $upper_order $index] string segment
-    set length [lindex $upper_bars [expr {$segment == 0 ? 0 : $segment - 1}]]
-    set name [resistor_cell rhigh $length]
-    set x [expr {$tap_x(1) + (2 * $upper_count - $index) * $pitch}]
-    set y [expr {$upper_bottom + $length / 2.0}]
-    place $name $x $y
-    set upper_x($index) $x
-    set upper_head($index,top) [point $name R1 $x $y y]
-    set upper_head($index,bottom) [point $name R2 $x $y y]
-    set upper_top [expr {max($upper_top, $y + [lindex $points($name,box) 3])}]
-}
-set upper_right [expr {$upper_x(0) + $half_width}]
-
-# Join one array's segments into two strings.
-# entry is the side where segment 1 enters; far is the other side.
-proc join_strings {order count xs heads entry far} {
-    global head_half
-    upvar $xs x
-    upvar $heads head
-    for {set segment 1} {$segment < $count} {incr segment} {
-        set side [expr {$segment % 2 ? $far : $entry}]
-        foreach string {signal replica} {
-            set from [position $order $string $segment]
-            set to [position $order $string [expr {$segment + 1}]]
-            set low [expr {min($from, $to)}]
-            set high [expr {max($from, $to)}]
-            set y1 $head($from,$side)
-            set y2 $head($to,$side)
-            if {$high - $low == 1} {
-                # Adjacent bars: Metal1
-                rect m1 [expr {$x($low) - $head_half}] [expr {min($y1, $y2) - 0.1}] \
-                    [expr {$x($high) + $head_half}] [expr {max($y1, $y2) + 0.1}]
-            } else {
-                # Bars two apart: Metal2 over the pair between
-                via1 $x($from) $y1
-                via1 $x($to) $y2
-                rect m2 [expr {$x($low) - 0.15}] [expr {min($y1, $y2) - 0.13}] \
-                    [expr {$x($high) + 0.15}] [expr {max($y1, $y2) + 0.13}]
-            }
-        }
-    }
+# Run each unit 31 foot up to its lower section
+foreach string {signal replica} {
+    set x [expr {[column [position $unit_order $string $unit_count]] + 0.3}]
+    lassign $head(lower,[position $lower_order $string 1],right) head_x head_y
+    via1 $x $unit_out
+    rect m2 [expr {$x - 0.1}] $unit_out [expr {$x + 0.1}] [expr {$head_y + 0.1}]
+    rect m2 [expr {$x - 0.1}] [expr {$head_y - 0.1}] $head_x [expr {$head_y + 0.1}]
+    via1 $head_x $head_y
 }
 
-join_strings $tap_order $tap_count tap_x tap_head top bottom
-join_strings $upper_order $upper_count upper_x upper_head bottom top
-
-# Tie the dummies to the ring: Metal1 over the bar joins its heads
-set tap_last [expr {2 * $tap_count + 1}]
-set upper_last [expr {2 * $upper_count + 1}]
-foreach index [list 0 $tap_last] {
-    rect m1 [expr {$tap_x($index) - $head_half}] [expr {$tap_head($index,bottom) - 0.08}] \
-        [expr {$tap_x($index) + $head_half}] [expr {$tap_head($index,top) + 0.08}]
-}
-foreach index [list 0 $upper_last] {
-    rect m1 [expr {$upper_x($index) - $head_half}] [expr {$upper_head($index,bottom) - 0.08}] \
-        [expr {$upper_x($index) + $head_half}] [expr {$upper_head($index,top) + 0.08}]
+# Tie the lower array's dummies, Metal1 along each bar joining its heads
+foreach index [list 0 $lower_last] {
+    lassign $head(lower,$index,left) x1 y
+    lassign $head(lower,$index,right) x2 y
+    rect m1 [expr {$x1 - 0.1}] [expr {$y - 0.15}] [expr {$x2 + 0.1}] [expr {$y + 0.15}]
 }
 
-# Plan the switch block right of the upper array
-set row_replica [expr {$channel_ins + 3.5}]
+# Plan the switch block above the fixed arrays
+set row_replica [expr {$fixed_top(rppd) + 3.3}]
 set row_signal [expr {$row_replica + 4.7}]
 set track_rfp [expr {$row_replica - 2.0}]
 set track_replica_top [expr {$row_replica - 2.7}]
@@ -260,13 +362,14 @@ set track_slo [expr {$row_replica + 2.0}]
 set track_shi [expr {$row_replica + 2.7}]
 set track_sfp [expr {$row_signal + 2.0}]
 set track_ins [expr {$row_signal + 2.7}]
-set column_shunt [expr {$upper_right + 3.0}]
+set column_shunt [expr {$left + 0.9}]
 set column_nmos [expr {$column_shunt + 3.0}]
 set column_pmos [expr {$column_nmos + 3.4}]
-set ins_riser [expr {$column_pmos + 2.1}]
-set replica_top_riser [expr {$ins_riser + $track_pitch}]
+lassign $head(fixed_rhigh,[position $fixed_order signal 1],top) ins_riser fixed_head
+lassign $head(fixed_rhigh,[position $fixed_order replica 1],top) replica_top_riser
 
 # Place the switches, the replica row below the signal row
+puts "$cell: placing the plate switches"
 set switches {
     XSFR  nmos shunt replica RFP SLO VSS
     XTFRN nmos nmos  replica RFP SHI RT
@@ -275,7 +378,7 @@ set switches {
     XTFSN nmos nmos  signal  SFP SHI INS
     XTFSP pmos pmos  signal  SFP SLO INS
 }
-array set track [list RFP $track_rfp RT $track_replica_top SLO $track_slo SHI $track_shi SFP $track_sfp INS $track_ins]
+array set switch_track [list RFP $track_rfp RT $track_replica_top SLO $track_slo SHI $track_shi SFP $track_sfp INS $track_ins]
 # The MOS guard ring's contact line lies this far inside the cell's box (well surround and half the ring)
 set ring_inset 0.46
 set stub_half [expr {$stub_width / 2.0}]
@@ -297,9 +400,9 @@ foreach {instance type column row drain gate_net source} $switches {
             continue
         }
         square via1 $px $py 0.1
-        set end [expr {$track($net) + $outward * 0.15}]
+        set end [expr {$switch_track($net) + $outward * 0.15}]
         rect m2 [expr {$px - $stub_half}] [expr {$py - $outward * 0.145}] [expr {$px + $stub_half}] $end
-        box values [grid [expr {$px - 0.1}]] [grid [expr {$track($net) - 0.1}]] [grid [expr {$px + 0.1}]] [grid [expr {$track($net) + 0.1}]]
+        box values [grid [expr {$px - 0.1}]] [grid [expr {$switch_track($net) - 0.1}]] [grid [expr {$px + 0.1}]] [grid [expr {$switch_track($net) + 0.1}]]
         paint via2
         lappend track_span($net) $px
     }
@@ -316,9 +419,9 @@ foreach {instance type column row drain gate_net source} $switches {
     }
     square via1 $gx $gy 0.1
     rect m2 [expr {$gx - 0.1}] [expr {$gy - 0.145}] [expr {$gx + 0.1}] [expr {$gy + 0.145}]
-    rect m2 [expr {$gx - $stub_half}] $gy [expr {$gx + $stub_half}] [expr {$track($gate_net) - $outward * 0.15}]
+    rect m2 [expr {$gx - $stub_half}] $gy [expr {$gx + $stub_half}] [expr {$switch_track($gate_net) - $outward * 0.15}]
     if {$row eq "replica"} {
-        box values [grid [expr {$gx - 0.1}]] [grid [expr {$track($gate_net) - 0.1}]] [grid [expr {$gx + 0.1}]] [grid [expr {$track($gate_net) + 0.1}]]
+        box values [grid [expr {$gx - 0.1}]] [grid [expr {$switch_track($gate_net) - 0.1}]] [grid [expr {$gx + 0.1}]] [grid [expr {$switch_track($gate_net) + 0.1}]]
         paint via2
         lappend track_span($gate_net) $gx
     }
@@ -329,25 +432,20 @@ foreach {instance type column row drain gate_net source} $switches {
         [expr {$x + $box_right - $ring_inset}] [expr {$y + $box_top - $ring_inset}]]
 }
 
-# Lay the Metal3 tracks and the two risers
-foreach net {RFP RT SLO SHI SFP INS} {
-    set xs [lsort -real $track_span($net)]
-    set start [expr {[lindex $xs 0] - 0.2}]
-    rect m3 $start [expr {$track($net) - $track_width / 2}] [expr {[lindex $xs end] + 0.2}] [expr {$track($net) + $track_width / 2}]
-    set track_start($net) $start
+# Bring the string tops up from the fixed rhigh to their tracks
+lappend track_span(INS) $ins_riser
+lappend track_span(RT) $replica_top_riser
+foreach {x y} [list $ins_riser $track_ins $replica_top_riser $track_replica_top] {
+    via1 $x $fixed_head
+    rect m2 [expr {$x - 0.15}] $fixed_head [expr {$x + 0.15}] $y
+    via2 $x $y
 }
-via2 $ins_riser $track_ins
-rect m2 [expr {$ins_riser - 0.15}] [expr {$channel_ins - 0.15}] [expr {$ins_riser + 0.15}] $track_ins
-rect m3 [lindex [lsort -real $track_span(INS)] end] [expr {$track_ins - 0.15}] $ins_riser [expr {$track_ins + 0.15}]
-via2 $replica_top_riser $track_replica_top
-rect m2 [expr {$replica_top_riser - 0.15}] [expr {$channel_replica_top - 0.15}] [expr {$replica_top_riser + 0.15}] $track_replica_top
-rect m3 [lindex [lsort -real $track_span(RT)] end] [expr {$track_replica_top - 0.15}] $replica_top_riser [expr {$track_replica_top + 0.15}]
 
 # Draw the outer substrate ring, tie_clearance from every resistor
 set ring_inner_left [expr {$left - $half_width - $tie_clearance}]
-set ring_inner_bottom [expr {$tap_floor - $tie_clearance - 0.6}]
-set ring_inner_right [expr {max($tap_x($tap_last) + $half_width + $tie_clearance, $replica_top_riser + 0.8)}]
-set ring_inner_top [expr {max($upper_top + $tie_clearance, $track_ins + 1.0)}]
+set ring_inner_bottom [expr {$unit_bottom - $tap_band}]
+set ring_inner_right [expr {$lower_right + $tie_clearance}]
+set ring_inner_top [expr {max($lower_top + $tie_clearance, $track_ins + 1.0)}]
 proc ring_side {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
     if {$x2 - $x1 > $y2 - $y1} {
@@ -371,17 +469,18 @@ ring_side $ring_inner_right $outer_bottom $outer_right $outer_top
 set ring_middle_left [expr {$outer_left + $ring_width / 2}]
 set ring_middle_right [expr {$outer_right - $ring_width / 2}]
 set ring_middle_top [expr {$outer_top - $ring_width / 2}]
-set edge [expr {$outer_right + $edge_gap}]
+set left_edge [expr {$outer_left - $edge_gap}]
+set right_edge [expr {$outer_right + $edge_gap}]
 
 # Tie the dummies to the ring
-foreach index [list 0 $tap_last] side {left right} {
-    foreach end {top bottom} {
-        set ring_x [expr {$side eq "left" ? $ring_middle_left : $ring_middle_right}]
-        rect m1 $ring_x [expr {$tap_head($index,$end) - 0.1}] $tap_x($index) [expr {$tap_head($index,$end) + 0.1}]
-    }
+set unit_middle [expr {($unit_turn_low + $unit_turn_high) / 2.0}]
+rect m1 $ring_middle_left [expr {$unit_middle - 0.1}] [column 0] [expr {$unit_middle + 0.1}]
+rect m1 [column $unit_last] [expr {$unit_middle - 0.1}] $ring_middle_right [expr {$unit_middle + 0.1}]
+rect m1 $ring_middle_left [expr {$fixed_middle - 0.1}] [lindex $dummy_columns 0] [expr {$fixed_middle + 0.1}]
+foreach index [list 0 $lower_last] {
+    lassign $head(lower,$index,right) x y
+    rect m1 $x [expr {$y - 0.1}] $ring_middle_right [expr {$y + 0.1}]
 }
-rect m1 $ring_middle_left [expr {$upper_head($upper_last,top) - 0.1}] $upper_x($upper_last) [expr {$upper_head($upper_last,top) + 0.1}]
-rect m1 [expr {$upper_x(0) - 0.1}] $upper_head(0,top) [expr {$upper_x(0) + 0.1}] $ring_middle_top
 
 # Tie the NMOS rings up their columns to the outer ring
 foreach {lower upper} {XSFR XSFS XTFRN XTFSN} {
@@ -397,57 +496,56 @@ via1 $strap $row_replica
 via2 $strap $row_replica
 rect m2 [expr {$strap - 0.15}] [expr {$row_replica - 0.25}] [expr {$strap + 0.15}] [expr {$row_replica + 0.25}]
 
-# Join the upper strings to the tap strings
-foreach string {signal replica} {
-    set upper_index [position $upper_order $string $upper_count]
-    set tap_index [position $tap_order $string 1]
-    via1 $upper_x($upper_index) $upper_head($upper_index,bottom)
-    via1 $tap_x($tap_index) $tap_head($tap_index,top)
-    rect m2 [expr {$tap_x($tap_index) - 0.15}] $tap_head($tap_index,top) \
-        [expr {$tap_x($tap_index) + 0.15}] $upper_head($upper_index,bottom)
+# Lay the switch tracks out to the left edge and label them
+foreach {port net layer_y} [list INS INS $track_ins REPLICA_TOP RT $track_replica_top \
+        SIGNAL_FILTER_PLATE SFP $track_sfp REPLICA_FILTER_PLATE RFP $track_rfp SLO SLO $track_slo SHI SHI $track_shi] {
+    set end [expr {[lindex [lsort -real $track_span($net)] end] + 0.15}]
+    rect m3 $left_edge [expr {$layer_y - $track_width / 2}] $end [expr {$layer_y + $track_width / 2}]
+    port_label $port m3 $left_edge [expr {$layer_y - 0.15}] $ring_inner_left [expr {$layer_y + 0.15}]
+}
+rect m3 $left_edge [expr {$row_replica - 0.15}] $strap [expr {$row_replica + 0.15}]
+port_label VDD m3 $left_edge [expr {$row_replica - 0.15}] $ring_inner_left [expr {$row_replica + 0.15}]
+
+# Take the string bottoms out to the right edge
+foreach {port string} {SIGNAL_D signal REPLICA_D replica} {
+    lassign $head(lower,[position $lower_order $string $lower_segments],right) x y
+    via1 $x $y
+    rect m2 $x [expr {$y - 0.15}] $right_edge [expr {$y + 0.15}]
+    port_label $port m2 $ring_inner_right [expr {$y - 0.15}] $right_edge [expr {$y + 0.15}]
 }
 
-# Bring the string tops down to the channel
-foreach {string channel riser} [list signal $channel_ins $ins_riser replica $channel_replica_top $replica_top_riser] {
-    set index [position $upper_order $string 1]
-    via1 $upper_x($index) $upper_head($index,bottom)
-    rect m2 [expr {$upper_x($index) - 0.15}] [expr {$channel - 0.15}] [expr {$upper_x($index) + 0.15}] $upper_head($index,bottom)
-    rect m2 [expr {$upper_x($index) - 0.15}] [expr {$channel - 0.15}] [expr {$riser + 0.15}] [expr {$channel + 0.15}]
+# Bring the replica taps down into the tap band and jog them onto an even
+# pitch, TAPk leaving the cell 0.44 um left of column 2k. The band holds
+# nothing else on Metal3 or above, so a second mux can land on the straps.
+puts "$cell: taking out TAP0 to TAP$unit_count"
+set jog_high [expr {$unit_bottom - 0.7}]
+set jog_low [expr {$unit_bottom - 1.4}]
+for {set tap 0} {$tap <= $unit_count} {incr tap} {
+    if {$tap == 0} {
+        set x [expr {[column [position $unit_order replica 1]] - 0.3}]
+        set from $unit_in
+        set jog $jog_high
+    } else {
+        set x [expr {[column [position $unit_order replica $tap]] + 0.3}]
+        set from $unit_out
+        set jog $jog_low
+    }
+    set target [expr {[column [expr {2 * $tap}]] - 0.44}]
+    rect m2 [expr {$x - 0.1}] $jog [expr {$x + 0.1}] $from
+    via2 $x $jog
+    rect m3 [expr {min($x, $target) - 0.15}] [expr {$jog - 0.15}] [expr {max($x, $target) + 0.15}] [expr {$jog + 0.15}]
+    rect m3 [expr {$target - 0.15}] $outer_bottom [expr {$target + 0.15}] $jog
+    port_label TAP$tap m3 [expr {$target - 0.15}] $outer_bottom [expr {$target + 0.15}] [expr {$outer_bottom + 0.6}]
 }
 
-# Bring the string bottoms up to the channel
-foreach {string channel} [list signal $channel_signal_d replica $channel_replica_d] {
-    set index [position $tap_order $string $tap_count]
-    via1 $tap_x($index) $tap_head($index,top)
-    rect m2 [expr {$tap_x($index) - 0.15}] $tap_head($index,top) [expr {$tap_x($index) + 0.15}] [expr {$channel + 0.15}]
-    set channel_start($string) [expr {$tap_x($index) - 0.15}]
-}
-
-# Take INR out under the tap array
-set tap_index [position $tap_order replica $tap_segments]
-set next_index [position $tap_order replica [expr {$tap_segments + 1}]]
-set inr_x [expr {($tap_x($tap_index) + $tap_x($next_index)) / 2.0}]
-set inr_y [expr {$bottom - 1.25}]
-rect m1 [expr {$inr_x - 0.15}] $inr_y [expr {$inr_x + 0.15}] $tap_head($tap_index,bottom)
-via1 $inr_x $inr_y
-
-# Label the ports on metal reaching the right edge
-port_label SIGNAL_D m2 $channel_start(signal) [expr {$channel_signal_d - 0.15}] $edge [expr {$channel_signal_d + 0.15}]
-port_label REPLICA_D m2 $channel_start(replica) [expr {$channel_replica_d - 0.15}] $edge [expr {$channel_replica_d + 0.15}]
-port_label REPLICA_TOP m2 $replica_top_riser [expr {$channel_replica_top - 0.15}] $edge [expr {$channel_replica_top + 0.15}]
-port_label INR m2 [expr {$inr_x - 0.15}] [expr {$inr_y - 0.15}] $edge [expr {$inr_y + 0.15}]
-port_label INS m3 $ins_riser [expr {$track_ins - 0.15}] $edge [expr {$track_ins + 0.15}]
-port_label SIGNAL_FILTER_PLATE m3 $track_start(SFP) [expr {$track_sfp - 0.15}] $edge [expr {$track_sfp + 0.15}]
-port_label REPLICA_FILTER_PLATE m3 $track_start(RFP) [expr {$track_rfp - 0.15}] $edge [expr {$track_rfp + 0.15}]
-port_label SLO m3 $track_start(SLO) [expr {$track_slo - 0.15}] $edge [expr {$track_slo + 0.15}]
-port_label SHI m3 $track_start(SHI) [expr {$track_shi - 0.15}] $edge [expr {$track_shi + 0.15}]
-port_label VDD m3 $strap [expr {$row_replica - 0.15}] $edge [expr {$row_replica + 0.15}]
+# Label VSS on the ring
 port_label VSS m1 $outer_left [expr {$outer_bottom + 1.0}] [expr {$outer_left + $ring_width}] [expr {$outer_bottom + 2.0}]
 
 # Write the GDS
 select top cell
-puts "hiprim_replica_tap: cell [box width] x [box height] um"
+set resistors [expr {2 * ($fixed_last + 1) + 2 * ($unit_last + 1) + $lower_last + 1}]
+puts "$cell: $resistors resistor bars, cell [box width] x [box height] um"
 file mkdir [file dirname $output]
 gds write $output
-puts "hiprim_replica_tap: wrote $output"
+puts "$cell: wrote $output"
 quit -noprompt

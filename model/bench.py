@@ -7,6 +7,7 @@ import sys
 from model import fit
 from model.fit import ParameterError
 from model.ramp_reading import RecordError, read_threshold
+from model.hiprim_model import TRIM_TONE_MVPP
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STEP_S = {"low": 6e-6, "high": 1.5e-6}
@@ -37,17 +38,25 @@ def prepare(folder):
             os.symlink(os.path.join(ROOT, name), link)
 
 
-def simulate(folder, name, template, parameters=""):
-    """Write a deck from a template behind the corner header and the cells, and run it."""
+def simulate(folder, name, template, parameters="", header=None, settings=None):
+    """Write a deck from a template behind the corner header and the cells, and run it.
+
+    header replaces the corner's header, and settings become control variables
+    set ahead of the template's own control blocks.
+    """
     with open(os.path.join(ROOT, template)) as handle:
         title, *body = handle.readlines()
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(title)
-        handle.write(f".include {environment('SIGNOFF_HEADER')}\n")
+        handle.write(f".include {header or environment('SIGNOFF_HEADER')}\n")
         handle.write(f".include {environment('SIGNOFF_NETLIST')}\n")
         if parameters:
             handle.write(f".param {parameters}\n")
+        if settings:
+            handle.write(".control\n")
+            handle.writelines(f"set {key} = {value}\n" for key, value in settings.items())
+            handle.write(".endc\n")
         handle.writelines(body)
     print(f"running {template} as {name}", file=sys.stderr, flush=True)
     log = os.path.join(folder, f"{name}.log")
@@ -78,7 +87,7 @@ def block_simulations(folder):
         simulate(folder, f"detector_{band}", "benches/model/detector.sp",
                  f"range_v={range_v} tone_hz={centre:.6g} step_s={STEP_S[band]:.6g}")
         rename_outputs(folder, ("detector_rest", "detector_iv_low", "detector_iv_high", "detector_conversion"), band)
-        rest = fit.read_table(os.path.join(folder, f"detector_rest_{band}"), 7)
+        rest = fit.read_table(os.path.join(folder, f"detector_rest_{band}"), 9)
         simulate(folder, f"comparator_{band}", "benches/model/comparator.sp", f"inr_level={rest[0, 6]:.6g}")
 
 
@@ -124,6 +133,9 @@ def main():
         print(f"noise_{band}_uvrms = {model.input_noise_uvrms(centre / 10, centre * 10):.2f}")
         print(f"release_{band}_mvpp = {model.release_mvpp():.4f}")
         print(f"predicted_{band}_mvpp = {predicted[band]:.4f}")
+        print(f"dac_unit_{band}_mv = {model.dac.unit_v * 1e3:.4f}")
+        print(f"step_{band}_mvpp = {model.step_mvpp(model.dac.code):.4f}")
+        print(f"trim_code_{band} = {model.trim_code(TRIM_TONE_MVPP)}")
         print(f"transistor_{band}_mvpp = {measured[band]:.4f}")
     error = max(abs(predicted[band] - measured[band]) for band in fit.BANDS)
     print(f"error_mvpp = {error:.4f}")

@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from model.hiprim_model import Band, Biquad, Comparator, Detector, Device, GainStage, thermal_voltage
+from model.hiprim_model import Band, Biquad, Comparator, Dac, Detector, Device, GainStage, thermal_voltage
 
 BANDS = ("low", "high")
 NOMINAL_HZ = {"low": 2e6, "high": 20e6}
@@ -200,7 +200,7 @@ def fit_band(folder, band, temp_c, step_s, steps):
 
     # Detector law, conversion and tap offset
     ut = thermal_voltage(temp_c)
-    rest = read_table(os.path.join(folder, f"detector_rest_{band}"), 7)
+    rest = read_table(os.path.join(folder, f"detector_rest_{band}"), 9)
     bias_a = rest[0, 1] * 1e-6
     tap_offset_v = rest[0, 2] * 1e-3
     sweep = np.vstack([read_table(os.path.join(folder, f"detector_iv_{part}_{band}"), 3) for part in ("low", "high")])
@@ -219,7 +219,8 @@ def fit_band(folder, band, temp_c, step_s, steps):
     comparator_log = os.path.join(folder, f"comparator_{band}.log")
     comparator = Comparator(read_measure(comparator_log, "gap_set_mv") * 1e-3,
                             read_measure(comparator_log, "gap_reset_mv") * 1e-3)
-    return Band(biquad, first, second, detector, tap_offset_v, comparator, noise[:, 0], density)
+    dac = Dac(rest[0, 7] * 1e-3, rest[0, 8] * 1e-3, int(round(read_measure(os.path.join(folder, f"detector_{band}.log"), "tap_code"))))
+    return Band(biquad, first, second, detector, tap_offset_v, comparator, noise[:, 0], density, dac)
 
 
 def band_to_dict(band):
@@ -232,6 +233,7 @@ def band_to_dict(band):
         "tap_offset_v": band.tap_offset_v,
         "comparator": vars(band.comparator),
         "noise": {"frequency_hz": band.noise_frequency_hz.tolist(), "density": band.noise_density.tolist()},
+        "dac": None if band.dac is None else vars(band.dac),
     }
 
 
@@ -274,6 +276,9 @@ def read_parameters(path):
         density = np.array(noise.get("density", []), dtype=float)
         if frequency.size < 10 or frequency.shape != density.shape or not np.all(np.isfinite(density)):
             raise ParameterError(f"{path}: {name} band noise is missing or garbled")
+        dac = None
+        if p.get("dac") is not None:
+            dac = Dac(number(p, "dac", "fixed_v"), number(p, "dac", "unit_v"), int(number(p, "dac", "code")))
         bands[name] = Band(
             Biquad(*(number(p, "filter", key) for key in ("f0_hz", "q", "gain"))),
             GainStage(*(number(p, "first", key) for key in ("gain", "f_high_pass_hz", "f_pole_hz"))),
@@ -281,5 +286,5 @@ def read_parameters(path):
             Detector(device, *(number(p, "detector", key) for key in ("bias_a", "divider", "tau_s"))),
             number(p, "tap_offset_v"),
             Comparator(number(p, "comparator", "gap_set_v"), number(p, "comparator", "gap_reset_v")),
-            frequency, density)
+            frequency, density, dac)
     return tree.get("corner", "unknown"), bands

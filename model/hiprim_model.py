@@ -1,5 +1,6 @@
 """HIPRIM behavioural model."""
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -8,6 +9,10 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 THETA = np.linspace(0.0, 2.0 * math.pi, 720, endpoint=False)
+
+# Trim at test: 18 mV pp plus half a step at the centre, at 27 C and 1.2 V
+TRIM_TONE_MVPP = 18.18
+CODE_NOMINAL = 10
 
 
 def thermal_voltage(temp_c):
@@ -114,6 +119,19 @@ class Comparator:
 
 
 @dataclass
+class Dac:
+    """Replica string taps: the offset is the fixed part plus k Ib Ru."""
+
+    fixed_v: float
+    unit_v: float
+    code: int
+    top_code: int = 31
+
+    def offset_v(self, code):
+        return self.fixed_v + code * self.unit_v
+
+
+@dataclass
 class Band:
     filter: Biquad
     first: GainStage
@@ -123,6 +141,7 @@ class Band:
     comparator: Comparator
     noise_frequency_hz: np.ndarray
     noise_density: np.ndarray
+    dac: Dac = None
 
     def chain_gain(self, f_hz):
         """Pin to detector input."""
@@ -141,6 +160,24 @@ class Band:
 
     def release_mvpp(self):
         return self.pin_mvpp_for_gap(self.comparator.gap_reset_v)
+
+    def at_code(self, code):
+        """The same range with FLAG's tap at another code."""
+        if self.dac is None:
+            raise ValueError("the model has no DAC parameters")
+        shift = self.dac.offset_v(code) - self.dac.offset_v(self.dac.code)
+        return dataclasses.replace(self, tap_offset_v=self.tap_offset_v + shift)
+
+    def step_mvpp(self, code):
+        """Threshold change from code to code + 1."""
+        return self.at_code(code + 1).threshold_mvpp() - self.at_code(code).threshold_mvpp()
+
+    def trim_code(self, tone_mvpp):
+        """Code found by stepping down from the top until the tone sets FLAG, 0 if none does."""
+        for code in range(self.dac.top_code, -1, -1):
+            if self.at_code(code).threshold_mvpp() <= tone_mvpp:
+                return code
+        return 0
 
     def input_noise_uvrms(self, f_low_hz, f_high_hz):
         """Noise at the detector input over the band, referred to the pin by the centre gain."""

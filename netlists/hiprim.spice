@@ -1,5 +1,6 @@
 * HIPRIM supply ripple monitor
-.subckt hiprim VDD VSS VMON IBIAS RANGE FLAG
+.subckt hiprim VDD VSS VMON IBIAS RANGE FLAG TRIM_LOW0 TRIM_LOW1 TRIM_LOW2 TRIM_LOW3 TRIM_LOW4
++ TRIM_HIGH0 TRIM_HIGH1 TRIM_HIGH2 TRIM_HIGH3 TRIM_HIGH4
 
 * Bias, range logic and hold
 XBIAS IBIAS RANGE vcm vbp shi slo ib_bpf ib_g1 ib_g2 ib_det ib_cmp VDD VSS hiprim_bias
@@ -20,7 +21,18 @@ XCTRIM g1 VSS cap_cmim w=8.1u l=8.1u
 
 * Detect against the replica
 XDET g2 q2 ds dr ins topr ps pr ib_det shi slo hold holdb VDD VSS hiprim_detector_pair
-XTAP ins ds topr dr inr pfs pfr slo shi VDD VSS hiprim_replica_tap
+XTAP ins ds topr dr tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ pfs pfr slo shi VDD VSS hiprim_replica_tap
+
+* Select FLAG's tap with the range's trim code
+* INR's capacitor and the resistance behind it (the string below the tap,
+* about 250 kohm into the replica's drain, and the mux, about 100 kohm at tt)
+* give a time constant of about 1 us, which the hold covers after a RANGE edge.
+XTSEL TRIM_LOW0 TRIM_LOW1 TRIM_LOW2 TRIM_LOW3 TRIM_LOW4 TRIM_HIGH0 TRIM_HIGH1 TRIM_HIGH2 TRIM_HIGH3 TRIM_HIGH4
++ slo shi fs0 fs1 fs2 fs3 fs4 VDD VSS hiprim_trim_select
+XFMUX tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ inr fs0 fs1 fs2 fs3 fs4 topr VDD VSS hiprim_tap_mux
+XCINR inr VSS cap_cmim w=44.7u l=44.7u ; 3 pF
 
 * Hold capacitors C4, 1.6 pF fixed and 14.4 pF for the 2 MHz range
 XC4S ds VSS cap_cmim w=32.7u l=32.7u

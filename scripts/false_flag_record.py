@@ -20,7 +20,7 @@ from model.fit import ParameterError  # noqa: E402
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 BLOCKS = ("hiprim_coupler", "hiprim_ota", "hiprim_bandpass", "hiprim_gain_stage", "hiprim_detector_pair",
-          "hiprim_replica_tap", "hiprim_comparator", "hiprim_bias")
+          "hiprim_replica_tap", "hiprim_tap_mux", "hiprim_trim_select", "hiprim_comparator", "hiprim_bias")
 
 
 def write_corner(folder):
@@ -33,6 +33,7 @@ def write_corner(folder):
         handle.write(f".lib {models}/cornerRES.lib res_typ\n")
         handle.write(f".lib {models}/cornerCAP.lib cap_typ\n")
         handle.write(".option method=gear reltol=1e-4 rshunt=1e10\n.temp 27\n.param vdd=1.2\n.param vmon=1.2\n")
+        handle.write(f".include {os.path.join(ROOT, 'benches', 'trim_nominal.inc')}\n")
     cells = os.path.join(folder, "cells.spice")
     with open(cells, "w") as handle:
         for block in BLOCKS:

@@ -16,7 +16,8 @@ from record_figures import FIGURE
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-LEAVES = ("coupler", "ota", "bandpass", "gain_stage", "detector_pair", "replica_tap", "comparator", "bias", "hold")
+LEAVES = ("coupler", "ota", "bandpass", "gain_stage", "detector_pair", "replica_tap", "tap_mux", "trim_select", "comparator",
+          "bias", "hold")
 
 
 def header():
@@ -27,6 +28,7 @@ def header():
         ".temp 27",
         ".param vdd=1.2 vmon=1.2",
         ".include benches/ibias.inc",
+        ".include benches/trim_nominal.inc",
     ]
     return "\n".join(lines) + "\n"
 

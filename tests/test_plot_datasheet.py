@@ -17,6 +17,7 @@ CELLS = """* The cells of bench test
 * hiprim_detector_pair, extracted by Magic
 * hiprim_replica_tap, extracted by Magic
 * hiprim_comparator, extracted by Magic
+* hiprim_tap_mux, extracted by Magic
 """
 FLAG_DECK = """set tone_mvpp = 40
 set window = {window_40}

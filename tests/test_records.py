@@ -58,20 +58,34 @@ def test_false_flags_target_types_in_no_sigma():
 
 # Records judged by the sign-off command
 
-@pytest.mark.parametrize("name", ["crossings", "drift"])
+@pytest.mark.parametrize("name", ["crossings", "drift", "trim"])
 def test_record_targets_run_their_configuration(name):
-    commands = dry_run(name)
+    commands = dry_run("trim-record" if name == "trim" else name)
     assert f"signoff run signoff/records/{name}.toml" in commands
     assert f"scripts/record_figures.py build/signoff/hiprim_{name}_record runs/{name}.csv" in commands
 
 
-@pytest.mark.parametrize("name", ["crossings", "drift"])
+@pytest.mark.parametrize("name", ["crossings", "drift", "trim"])
 def test_record_configurations_set_ibias_at_every_corner(name):
     config = tomllib.loads((ROOT / "signoff" / "records" / f"{name}.toml").read_text())
-    assert "include" not in config.get("spice", {})
+    assert "benches/ibias.inc" not in config.get("spice", {}).get("include", [])
     for corner in config["corner"]:
         assert "ib" in corner["params"], corner["name"]
         assert corner["params"]["vmon"] == corner["vdd"], corner["name"]
+
+
+@pytest.mark.parametrize("name", ["crossings", "drift"])
+def test_untrimmed_records_take_the_nominal_code(name):
+    config = tomllib.loads((ROOT / "signoff" / "records" / f"{name}.toml").read_text())
+    assert config["spice"]["include"] == ["benches/trim_nominal.inc"]
+
+
+def test_trim_record_sets_the_codes_at_every_corner():
+    print("checking that no include overrides the trim record's codes")
+    config = tomllib.loads((ROOT / "signoff" / "records" / "trim.toml").read_text())
+    assert "include" not in config["spice"]
+    for corner in config["corner"]:
+        assert {"trim_low", "trim_high"} <= set(corner["params"]), corner["name"]
 
 
 def test_crossings_record_holds_the_ibias_cases():

@@ -2,6 +2,7 @@
 .include netlists/hiprim_gain_stage.spice
 .include netlists/hiprim_detector_pair.spice
 .include netlists/hiprim_replica_tap.spice
+.include netlists/hiprim_tap_mux.spice
 
 .option method=gear reltol=1e-4
 
@@ -39,7 +40,17 @@ RSRC source v1 50k
 XG1 v1 out1 quiet1 vbp ib_g1 hold holdb vdd_g1 0 hiprim_gain_stage
 XG2 out1 out2 quiet2 vbp ib_g2 hold holdb vdd_g2 0 hiprim_gain_stage
 XDET out2 quiet2 d_s d_r ins top_r hold_plate_s hold_plate_r ib_det shi slo hold holdb vdd_det 0 hiprim_detector_pair
-XTAP ins d_s top_r d_r inr filter_plate_s filter_plate_r slo shi vdd_det 0 hiprim_replica_tap
+XTAP ins d_s top_r d_r tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ filter_plate_s filter_plate_r slo shi vdd_det 0 hiprim_replica_tap
+* FLAG's tap at the 2 MHz range's code
+VFS0 fs0 0 {vdd*(floor(trim_low/1) - 2*floor(trim_low/2))}
+VFS1 fs1 0 {vdd*(floor(trim_low/2) - 2*floor(trim_low/4))}
+VFS2 fs2 0 {vdd*(floor(trim_low/4) - 2*floor(trim_low/8))}
+VFS3 fs3 0 {vdd*(floor(trim_low/8) - 2*floor(trim_low/16))}
+VFS4 fs4 0 {vdd*(floor(trim_low/16) - 2*floor(trim_low/32))}
+XFMUX tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ inr fs0 fs1 fs2 fs3 fs4 top_r vdd_det 0 hiprim_tap_mux
+XCINR inr 0 cap_cmim w=44.7u l=44.7u
 
 * top-level capacitors
 XC4FS d_s 0 cap_cmim w=32.66u l=32.66u

@@ -24,7 +24,18 @@ XG1 v1 g1 q1 vbp ib_g1 hold holdb vdd 0 hiprim_gain_stage
 XG2 g1 g2 q2 vbp ib_g2 hold holdb vdd 0 hiprim_gain_stage
 XCTRIM g1 0 cap_cmim w=8.1u l=8.1u
 XDET g2 q2 ds dr ins topr ps pr ib_det shi slo hold holdb vdd 0 hiprim_detector_pair
-XTAP ins ds topr dr inr pfs pfr slo shi vdd 0 hiprim_replica_tap
+XTAP ins ds topr dr tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ pfs pfr slo shi vdd 0 hiprim_replica_tap
+* FLAG's tap from the range's code (CODE_NOMINAL from the configuration)
+.param code={range_v > 0.5 ? trim_high : trim_low}
+VFS0 fs0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+VFS1 fs1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VFS2 fs2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+VFS3 fs3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+VFS4 fs4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+XFMUX tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ inr fs0 fs1 fs2 fs3 fs4 topr vdd 0 hiprim_tap_mux
+XCINR inr 0 cap_cmim w=44.7u l=44.7u
 XC4S ds 0 cap_cmim w=32.7u l=32.7u
 XC4R dr 0 cap_cmim w=32.7u l=32.7u
 XC4SL ds ps cap_cmim w=98u l=98u

@@ -24,7 +24,19 @@ IX 0 ds 0
 
 * Detectors, strings, hold and filter capacitors, comparator load
 XDET g2 q2 ds dr ins topr ps pr ib_det shi slo hold holdb vdd 0 hiprim_detector_pair
-XTAP ins ds topr dr inr pfs pfr slo shi vdd 0 hiprim_replica_tap
+XTAP ins ds topr dr tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ pfs pfr slo shi vdd 0 hiprim_replica_tap
+* FLAG's tap from the range's code (CODE_NOMINAL from the configuration)
+.param code={range_v > 0.5 ? trim_high : trim_low}
+VFS0 fs0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+VFS1 fs1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VFS2 fs2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+VFS3 fs3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+VFS4 fs4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+XFMUX tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ inr fs0 fs1 fs2 fs3 fs4 topr vdd 0 hiprim_tap_mux
+XCINR inr 0 cap_cmim w=44.7u l=44.7u
+.csparam code_vec={code}
 XC4S ds 0 cap_cmim w=32.7u l=32.7u
 XC4R dr 0 cap_cmim w=32.7u l=32.7u
 XC4SL ds ps cap_cmim w=98u l=98u
@@ -46,9 +58,12 @@ option numdgt=8
 op
 let ib_det_ua = i(vdet)*1e6/2
 let gap_rest_mv = (v(ins) - v(inr))*1e3
-print ib_det_ua gap_rest_mv v(ds) v(dr) v(ins) v(inr)
+let dac_fixed_mv = (v(ins) - v(tap0))*1e3
+let dac_unit_mv = (v(tap0) - v(tap31))*1e3/31
+print ib_det_ua gap_rest_mv v(ds) v(dr) v(ins) v(inr) dac_fixed_mv dac_unit_mv
 echo "tone_hz = $&tone_vec"
-wrdata detector_rest ib_det_ua gap_rest_mv v(ds) v(dr) v(ins) v(inr)
+echo "tap_code = $&code_vec"
+wrdata detector_rest ib_det_ua gap_rest_mv v(ds) v(dr) v(ins) v(inr) dac_fixed_mv dac_unit_mv
 destroy all
 
 * Drain voltage against forced drain current, gate at the drain through R3
