@@ -39,9 +39,26 @@ rules: layout
 	done; exit $$status
 
 # Every configuration under signoff/, each timed, then each bench's CPU time
+# The macro's three configurations run side by side, so that the trim bench's
+# long runs and the crossings fill the cores while the mismatch samples run.
+# Their logs are printed whole once all three have ended.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+MACRO_CONFIGS := signoff/hiprim.toml signoff/hiprim_trim.toml signoff/hiprim_crossings.toml
+CELL_CONFIGS := $(filter-out $(MACRO_CONFIGS),$(CONFIGS))
 signoff:
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs; status=0; \
+	for config in $(MACRO_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config started, log in build/logs/$$name.log"; \
+	  ( start=$$(date +%s); signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc; \
+	    echo "== $$config took $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log ) & \
+	done; wait; \
+	for config in $(MACRO_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	for config in $(CELL_CONFIGS); do \
 	  start=$$(date +%s); \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -51,12 +68,13 @@ signoff:
 	exit $$status
 
 # Records outside CI: each runs a configuration under signoff/records and keeps
-# its rows and figures under runs/, failures included
+# its rows and figures under runs/, failures included; a second argument names
+# the make target where it differs from the configuration
 define record
 	@mkdir -p runs build; status=0; \
 	signoff run signoff/records/$(1).toml 2>&1 | tee build/$(1).log; \
 	$(PYTHON) scripts/record_figures.py build/signoff/hiprim_$(1)_record runs/$(1).csv \
-	  --command "make $(1) (signoff run signoff/records/$(1).toml)" --verdict "$$(tail -n 1 build/$(1).log)" || status=1
+	  --command "make $(or $(2),$(1)) (signoff run signoff/records/$(1).toml)" --verdict "$$(tail -n 1 build/$(1).log)" || status=1
 endef
 
 # Crossings of process, supply, temperature, passives and IBIAS: runs/crossings.{md,csv}
@@ -71,10 +89,10 @@ drift: layout
 
 # Threshold at codes spread over the DAC at tt, and the model's trim codes at
 # each process's 27 C and 1.2 V: runs/trim.{md,csv,txt}. FOUND names a signoff
-# run of signoff/hiprim.toml whose trim bench's codes are listed beside them.
-FOUND ?= build/signoff/hiprim
+# run of signoff/hiprim_trim.toml whose trim bench's codes are listed beside them.
+FOUND ?= build/signoff/hiprim_trim
 trim-record: layout
-	$(call record,trim); \
+	$(call record,trim,trim-record); \
 	$(PYTHON) scripts/trim_record.py build/signoff/hiprim_trim_record runs/trim.txt --found $(FOUND) \
 	  --command "make trim-record (signoff run signoff/records/trim.toml)" || status=1; exit $$status
 

@@ -17,7 +17,7 @@
 
 .param range_v=1
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
-.options method=gear reltol=1e-4 rshunt=1e10 klu
+.options method=gear reltol=1e-4 rshunt=1e12 klu
 .save v(vdd) v(vmon) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.topr) v(xdut.hold) v(xdut.v1) v(since) v(held)
 
 * White rail noise in series with the regulator

@@ -19,7 +19,7 @@
 VRNG rsrc 0 PWL(0 {range_v*vdd*op_on} {ramp_s} {range_v*vdd})
 
 * Start the operating point from the settled state, as the noise bench does
-.options rshunt=1e10 reltol=1e-2
+.options rshunt=1e12 reltol=1e-2
 .nodeset v(xdut.xhold.timer)={vdd*op_on} v(xdut.xcmp.outb)={vdd*op_on} v(flag)=0
 .nodeset v(xdut.xhold.low)=0 v(xdut.xhold.lowb)={vdd*op_on} v(xdut.xhold.reset)=0 v(xdut.xhold.edge)=0
 .nodeset v(xdut.xhold.doneb)=0 v(xdut.xhold.done)={vdd*op_on} v(xdut.hold)=0 v(xdut.holdb)={vdd*op_on}

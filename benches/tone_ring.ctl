@@ -2,14 +2,18 @@
 .control
 
 * Find the centre from the ring after a kick, with the codes code_low and code_high
-* The tone starts at full amplitude start_lead after the ring, with no
-* amplitude until the centre is known. A 40th of the nominal period serves
-* centres up to a third above nominal.
+* The tone starts start_lead after the ring, with no amplitude until the
+* centre is known, and rises from half to full amplitude over half the
+* settling time, because a tone switched on near the threshold sets FLAG on
+* the detector's overshoot. A 40th of the nominal period serves centres up
+* to a third above nominal.
 let period = 1/$nominal
 let kick_w = period/2
 let ring_us = ($start_lead + 7*period)*1e6
 let tone_lead = $start_lead + 7*period + $start_lead
 let step_max = period/40
+let ramp_in = $settle_s/2
+set ramp_in = $&ramp_in
 set kick_w = $&kick_w
 set ring_us = $&ring_us
 set tone_lead = $&tone_lead
@@ -21,8 +25,8 @@ alterparam kick_w = $kick_w
 alterparam tone_hz = $nominal
 alterparam tone_mvpp = 0
 alterparam tone_lead = $tone_lead
-alterparam tone_ramp_s = 1e-12
-alterparam tone_floor = 1
+alterparam tone_ramp_s = $ramp_in
+alterparam tone_floor = 0.5
 alterparam trim_low = $code_low
 alterparam trim_high = $code_high
 reset

@@ -2,13 +2,14 @@ HIPRIM supply ripple monitor
 ============================
 
 HIPRIM watches a 1.2 V rail and asserts FLAG while the ripple in a selected
-band is above its threshold, about 17 mV pp at the VMON pin at 27 C. The
-RANGE pin selects a band centred at 2 MHz or at 20 MHz. The threshold is made
-inside the macro and is not trimmed (a trim per range is a later mode, not
-built yet): a replica detector that sees no signal
-tracks process, supply and temperature, and a tap on its resistor string sets
-the trip level. The macro is built on IHP SG13G2 with the kit's low-voltage
-MOS devices, rhigh, rppd and cap_cmim.
+band is above its threshold. The RANGE pin selects a band centred at 2 MHz or
+at 20 MHz. The threshold is made inside the macro: a replica detector that
+sees no signal tracks process, supply and temperature, and a tap on its
+resistor string sets the trip level. The tap is a 5-bit resistor DAC with a
+code per range (TRIM_LOW, TRIM_HIGH). With both codes at 10 (CODE_NOMINAL)
+the threshold is about 17 mV pp at the VMON pin at 27 C, and a part trimmed
+at test reads 18 mV pp. The macro is built on IHP SG13G2 with the kit's
+low-voltage MOS devices, rhigh, rppd and cap_cmim.
 
 The rail is AC-coupled through a 2 pF MIM capacitor into a gm-C band-pass
 filter with a Q of about 2.5. Two gain stages follow, then the signal
@@ -52,6 +53,14 @@ Ports
      - digital output
      - VDD domain, up to 50 fF
      - 1 while the ripple is above the threshold, 0 during the hold
+   * - TRIM_LOW[4:0]
+     - digital input
+     - VDD domain, static
+     - threshold code of the 2 MHz range, 10 (CODE_NOMINAL) when untrimmed
+   * - TRIM_HIGH[4:0]
+     - digital input
+     - VDD domain, static
+     - threshold code of the 20 MHz range, 10 (CODE_NOMINAL) when untrimmed
 
 Operating conditions
 --------------------
@@ -107,6 +116,105 @@ to 15.97 and 15.51 mV pp and to 18.00 and 18.01 mV pp (threshold bench, drawn
 core extracted, ``make crossings`` and ``make drift``). If you derive IBIAS from a bandgap voltage across an
 rppd resistor, the resistor's spread cancels. With IBIAS open, FLAG rises as
 soon as the hold ends, so a lost bias is visible.
+
+Trimming the threshold
+----------------------
+
+The replica string below the comparator's tap is a 5-bit DAC. A code k taps
+it at Ib (Rf + k Ru) below its top, where the fixed part Rf is 0.60 and a
+unit Ru 0.040 of the untrimmed offset, so the codes span 0.60 to 1.84 times
+it. TRIM_LOW[4:0] holds the code of the 2 MHz range and TRIM_HIGH[4:0] that
+of the 20 MHz range, and RANGE selects which one drives the tap mux. A
+higher code taps further down the string and raises the threshold. Both
+codes are static levels in the VDD domain, normally from the chip's trim
+register. If you do not trim, tie both to 10 (CODE_NOMINAL), the untrimmed
+tap, which holds the 13 to 25 mV pp window at every corner, crossing and
+IBIAS.
+
+The threshold rises by 0.35 mV pp per code near 18 mV pp at tt, about 2 %,
+and every step that the record read rises (``make trim-record``,
+``runs/trim.txt``, threshold bench at tt, drawn core extracted):
+
+  ====  ============  ============
+  Code  2 MHz range   20 MHz range
+  ====  ============  ============
+  5     15.12 mV pp   14.91 mV pp
+  10    16.95 mV pp   16.69 mV pp
+  15    18.74 mV pp   18.41 mV pp
+  20    20.49 mV pp   20.08 mV pp
+  25    22.21 mV pp   21.74 mV pp
+  31    24.24 mV pp   23.70 mV pp
+  ====  ============  ============
+
+These are ramp readings, which lie about 2.5 % above the steady threshold.
+The step falls from 0.37 mV pp per code at code 5 to 0.34 at code 31 in the
+2 MHz range (0.36 to 0.33 in the 20 MHz range). The reading at code 0 failed
+in the 20 MHz range (the solver stopped with a time step too small at the
+bench's hold counter) and is listed as a failure in the record.
+
+Trim each range at 27 C and 1.2 V with IBIAS at its value:
+
+1. Select the range, and set its code to 31.
+2. Apply 18.18 mV pp (18 mV pp plus half a step), measured at the VMON pin,
+   at the part's centre frequency in that range. The centre spreads from
+   1.70 to 2.36 MHz and from 17.4 to 23.1 MHz over the process corners at
+   27 C, and the threshold rises steeply off the centre, so find the centre
+   first (for example as the frequency at which FLAG sets at the lowest
+   amplitude).
+3. Wait for the hold to end and the detector to settle (at least 30 us in
+   the 2 MHz range and 5 us in the 20 MHz range after the hold).
+4. Step the code down by one, wait 5 us (2 MHz range) or 3 us (20 MHz range),
+   and read FLAG. Repeat until FLAG is high, and store that code.
+
+Stepping down approaches the comparator from its low state at every code, so
+the code found is the one whose set level lies within a step below the
+tone, and the trimmed threshold at the test condition lies within half a step
+of 18 mV pp. Keep the other range's code where it is while you search.
+
+The trim bench (``signoff/hiprim_trim.toml``) does this at each corner's
+process with its passives, 27 C and 1.2 V, then reads each range's threshold
+at the corner's supply and temperature with the code it found. It reads the
+trimmed threshold with steady tones stepped up by 0.1 mV pp, each held 8 us
+(2 MHz range) or 2.5 us (20 MHz range), because the threshold bench's ramp
+reads 2.5 to 3 % high, more than the trimmed window can spare. The model
+bench predicts the code at each process's 27 C and 1.2 V (``make
+trim-record``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code found, 2 MHz / 20 MHz
+     - Code predicted by the model
+     - Trimmed threshold at the corner (steady), mV pp
+     - Untrimmed threshold (code 10, ramp), mV pp
+   * - tt
+     - 14 / 16
+     - 13 / 16
+     - 17.91 / 18.15
+     - 16.95 / 16.69
+   * - slow_cold
+     - 10 / 10
+     - 9 / 10
+     - 20.03 / 20.38
+     - 20.51 / 21.06
+   * - fast_hot
+     - 20 / 24
+     - 19 / 26
+     - 19.41 / 19.87
+     - 16.72 / 16.31
+
+The trimmed window is 15.84 to 20.16 mV pp (18 mV pp within 12 %). The 20 MHz
+range at slow_cold misses it, because the chain's gain falls at -40 C and
+1.08 V while the tap cannot flatten the cold end without steepening the hot
+one (see "Threshold over temperature and supply"). The model's codes come
+from its fit at each process's 27 C and 1.2 V at code 10. It predicts a
+threshold about 2 % above the steady one, so it finds codes up to one lower
+than the bench, except in the 20 MHz range at ff, where its step is smaller
+and it finds two higher. The found codes and trimmed thresholds come from
+``signoff sim signoff/hiprim_trim.toml trim`` at each corner with the drawn
+core extracted, the untrimmed thresholds from the threshold bench, and the
+predictions from ``runs/trim.txt``.
 
 Characteristics
 ---------------
@@ -677,11 +785,19 @@ run in its caption.
 
 .. figure:: layout_hiprim_replica_tap.png
 
-   hiprim_replica_tap, 24.0 x 194.3 um.
+   hiprim_replica_tap, 98.4 x 44.6 um.  The unit array runs along the
+   bottom, with the two strings' units interleaved in pairs and the 32 tap
+   straps leaving the lower edge.
 
 .. figure:: layout_hiprim_comparator.png
 
    hiprim_comparator, 54.0 x 30.3 um.
+
+.. figure:: layout_hiprim_tap_mux.png
+
+   hiprim_tap_mux, 67.6 x 27.7 um. The taps enter along the bottom, the
+   tree's levels are rows with OUT at the top, and the select inverters sit
+   in their own well at the left.
 
 The layout pictures are drawn by ``python3 layout/plot_layout.py CELL`` from
 the GDS that ``make layout`` writes.
@@ -710,6 +826,9 @@ Sources of the figures
    * - Drift
      - ``make drift`` (``signoff run signoff/records/drift.toml``)
      - drawn core extracted
+   * - Trim
+     - ``signoff run signoff/hiprim_trim.toml`` in the same CI run, and ``make trim-record`` (``signoff run signoff/records/trim.toml``)
+     - drawn core extracted
    * - Two tones, VDD tones, steady tones
      - ``make two-tone``, ``make vdd-tone``, ``make steady-tones``
      - schematics
@@ -718,7 +837,7 @@ Sources of the figures
      - schematics
 
 The sign-off command labels runs with the drawn core extracted "schematic" in
-its tables, because only the three drawn cells have layouts. The model bench
+its tables, because only the four drawn cells have layouts. The model bench
 prints the fitted parameters beside its prediction: centre, Q and gain of the
 filter, the gain of each stage at the centre, the share of the tone that
 reaches the detector gate, the device's slope factor, the tap offset, the

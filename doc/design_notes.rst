@@ -676,6 +676,112 @@ CI with the flattened chain
    (hiprim 1326 s, hiprim_crossings 299 s), and one of commit a974392 on
    an idle machine 1319 s (hiprim 1008 s, hiprim_crossings 258 s).
 
+Trim DAC and tap mux
+--------------------
+
+The figures in this section come from ``signoff sim signoff/hiprim.toml
+BENCH --corner CORNER``, with ``--schematic`` where it says schematic, and
+from ``signoff sim signoff/hiprim_tap_mux.toml select``.
+
+Scale of the DAC
+   The threshold follows the tap offset only about half way, because the
+   detector's conversion and the comparator's set gap add to it. With the
+   model's parameters at tt (``make drift``, tt_nominal), 0.65 and 1.6
+   times the offset give 0.81 and 1.30 times the threshold, so a DAC over
+   that span would step by 1.6 %. The DAC spans 0.60 to 1.84 times the
+   offset in units of 0.040 of it, which steps the threshold by about 2 %
+   near 18 mV pp, and code 10 (CODE_NOMINAL) is the untrimmed tap. A unit
+   is a minimum-length rhigh (0.96 um, 1.58 kohm with its heads) and an
+   rppd of 0.94 um, in the 83.5 to 16.5 mix of the untrimmed tap, so every
+   code has the same temperature coefficient.
+
+Run time with the DAC and the mux
+   The threshold bench at tt on schematics took 113 s before the DAC, 155 s
+   with the two 65-segment strings and the code selection but INR taken
+   straight from tap 10, and 200 s with the mux (three runs side by side on
+   an otherwise idle machine). The thresholds read 16.38 and 15.99 mV pp
+   before and 16.38 and 15.99 with the strings alone.
+
+Junction leakage of the tree
+   With the tree's well on VDD, the 62 switches' source and drain junctions
+   leaked about 12 nA into the replica string at fast_hot, which lifted
+   every tap by 2.4 mV, more than a step (``signoff run
+   signoff/hiprim_tap_mux.toml``, tap_error 2.414 mV, extracted). Narrower
+   switches cut the leakage but not enough (0.37 mV at 0.15 um, with 13 us
+   of settling). The tree now has its own well on the replica string's top,
+   30 to 90 mV above every tap, so its junctions have almost no reverse
+   bias, and the select inverters keep a well on VDD. tap_error is now
+   0.010 mV at fast_hot and settling 3.9 to 4.7 us.
+
+Shunt on every node
+   The mux cell's operating point at slow_cold did not converge without a
+   shunt (singular matrix, and a transient operating point that took the
+   select sources' time-zero values), and with ``rshunt=1e10`` the shunts on
+   the tree's nodes drew about 1.6 nA from the string, so OUT sat 0.26 to
+   0.54 mV under its tap. In the macro the same shunts raised the threshold
+   at tt from 16.38 and 15.96 mV pp (``rshunt=1e12``) to 16.48 and 16.06
+   (schematic). Every configuration now uses ``rshunt=1e12``. The ac and
+   noise benches at slow_cold and the model bench converge with it.
+
+Ramp reading against the trim
+   At tt the trim found codes 16 and 18 under 18.18 mV pp, so the steady
+   threshold at those codes lies at or below 18.18 mV pp, while the
+   threshold bench's ramp read 18.54 and 18.68 mV pp at them (schematic).
+   The ramp's lag raises its reading by 2.5 to 3 %, which the trimmed window
+   cannot spare. The trim bench therefore reads the trimmed threshold with
+   steady tones, stepped up by 0.1 mV pp from 5 % under the ramp's reading
+   and held 8 us (2 MHz range) or 2.5 us (20 MHz range) each, and reads
+   18.11 and 18.15 mV pp at tt. It prints the ramp's reading beside it.
+
+Start of the 20 MHz search
+   The 20 MHz search starts five codes above the 2 MHz code. At ff, 27 C and
+   1.2 V the 20 MHz code lies five codes higher (22 and 27), so FLAG was
+   already set at the first code. The bench then searches again from 31.
+
+Trimmed threshold at slow_cold (open)
+   A part trimmed at ss, 27 C and 1.2 V reads 20.03 and 20.38 mV pp at
+   slow_cold (codes 10 and 10, drawn core extracted, ``signoff sim
+   signoff/hiprim_trim.toml trim --corner slow_cold``), over the trimmed
+   window's 20.16 mV pp in the 20 MHz range, while fast_hot reads 19.41 and
+   19.87 (codes 20 and 24). The model's parameters at each process's 27 C,
+   1.2 V (``signoff sim signoff/records/trim.toml model``) and at the
+   corner put the rise at slow_cold in the chain's gain (filter +5.5 and
+   +7.6 log percent, each stage +3 to +4), partly offset by the detector
+   (-6) and the comparator (-2), and the rise at fast_hot in the detector's
+   conversion (+11 and +14), offset by the tap (-9). Where the found code
+   lands inside its step adds up to 1 % either way. The attempts:
+
+   * The first readings took the trimmed threshold from the threshold
+     bench's ramp, 20.48 and 20.93 mV pp at slow_cold and 19.91 and 20.51 at
+     fast_hot. Steady tones (see Ramp reading against the trim) read 2.2 to
+     3.1 % lower, and are kept.
+   * The model, with the tap's rhigh share moved from 0.65 to 0.90, flattens
+     one end as much as it steepens the other: at 75 % rhigh it gives 1.106
+     and 1.111 at slow_cold against 1.115 and 1.120, and 1.068 and 1.109 at
+     fast_hot against 1.056 and 1.096, so no share meets both corners with
+     margin.
+   * A fixed part with less rhigh (69 %, 13.27 um rhigh and 33.76 um rppd)
+     and units at 83.5 %, so that slow parts, which trim to low codes, get a
+     flatter tap, and fast parts a steeper one (not kept). On schematics
+     slow_cold moved from 20.29 and 20.41 to 20.10 and 20.16 mV pp and
+     fast_hot from 19.65 and 19.89 to 19.64 and 20.15. Extracted, slow_cold
+     trimmed to codes 11 and 10 and read 20.29 and 20.06 mV pp, and fast_hot
+     read 19.77 and 20.23, so two rows failed in place of one.
+   * Every unit and the fixed part at 75 % rhigh (units of a 0.96 um by
+     1.11 um rhigh and a 1.568 um rppd, fixed part 14.36 um rhigh and
+     27.48 um rppd, not kept). On schematics slow_cold read 19.98 and
+     20.14 mV pp and fast_hot 19.72 and 20.30 (codes 12 and 12, 22 and 27),
+     so the 20 MHz row moved from slow_cold to fast_hot, as the model said.
+   The row trimmed_threshold_high stays in ``signoff/pending`` with its
+   figure at slow_cold.
+
+Threshold reading at code 0
+   In ``make trim-record`` the threshold bench at tt with both codes at 0
+   stopped in the 20 MHz range with a time step too small at the bench's
+   hold counter (node held, 40.7 us), after a clean 2 MHz reading. Every
+   other code read. The cause was not looked into, and the record keeps the
+   failure.
+
 Model
 -----
 

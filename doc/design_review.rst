@@ -367,8 +367,8 @@ tones on VDD with VMON quiet.
 Review of the plan for the modes
 --------------------------------
 
-These findings concern the trimmed threshold and the readout, neither of
-which is built yet. Both stand in ``signoff/pending``.
+These findings concern the trimmed threshold, which is built, and the
+readout, which is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -383,36 +383,48 @@ which is built yet. Both stand in ``signoff/pending``.
      - A readout step moves INR by about 14 mV through the shared string and
        can set FLAG.
      - serious
-     - A capacitor on INR behind the flag mux, and each trial starting from
-       the readout comparator's low state.
-     - not built yet (readout).
+     - A 3 pF capacitor on INR behind the flag mux, which with the string
+       and the mux gives a time constant near 1 us and settles within the
+       hold. Each readout trial starting from the readout comparator's low
+       state comes with the readout.
+     - The mux cell's settling row (a full-scale code step settles within
+       7 us, ``signoff/hiprim_tap_mux.toml``) and the startup bench's
+       RANGE edges. The readout bench's flag_edges row is not built yet
+       (readout).
    * - D2
      - A trim taken from the readout lies up to a step below 18 mV pp.
      - serious
-     - Trim with FLAG's own comparator, stepping the code down from 31 under
-       18 mV pp plus half a step.
-     - not built yet (trimmed_threshold).
+     - The trim uses FLAG's own comparator, stepping the code down from 31
+       under 18.18 mV pp (18 mV pp plus half a step) at the centre.
+     - The trim bench at every corner: rows trim_code_low and _high, and
+       trimmed_threshold_low and _high.
    * - D3
      - One trim code cannot serve both ranges.
      - serious
-     - A trim code per range, TRIM_LOW and TRIM_HIGH, selected by RANGE.
-     - not built yet (trimmed_threshold).
+     - A trim code per range, TRIM_LOW and TRIM_HIGH, selected by RANGE in
+       ``hiprim_trim_select``.
+     - The trim bench's code rows. Each range is searched with the other
+       range's code held at 31, so with the selection crossed the search
+       would see code 31 throughout and end at code 0, which the rows
+       refuse. No planted fault exercises this.
    * - D4
      - The DAC's scale and step were wrong, and the chain clips above about
        19 mV pp at slow_cold.
      - serious
-     - A DAC spanning 0.65 to 1.6 times the nominal offset in steps of about
-       2 %, and a readout whose range the datasheet states.
-     - not built yet (readout).
+     - The DAC spans 0.60 to 1.84 times the nominal offset in units of 0.040
+       of it, a step of about 2 % of the threshold near 18 mV pp. The
+       readout's range and clipping come with the readout.
+     - ``make trim-record`` (the threshold at codes spread over the DAC at
+       tt). The readout bench's code_slope_error is not built yet
+       (readout).
    * - D5
      - Centring at 18 mV pp breaks the untrimmed window at the worst
        crossing.
      - serious
-     - The untrimmed threshold is placed where the window holds everywhere.
-       CODE_NOMINAL, the DAC code that will carry it, is not built yet.
+     - CODE_NOMINAL (code 10) taps the string at the untrimmed offset, which
+       holds the window everywhere, and the trim brings a part to 18 mV pp.
      - threshold_window_low and _high at every corner and the crossing rows
-       with IBIAS at 0.9 and 1.1 times. The nominal code is not built yet
-       (trimmed_threshold).
+       with IBIAS at 0.9 and 1.1 times, all with both codes at CODE_NOMINAL.
    * - D6
      - The logic is not reset if DVDD rises late.
      - minor
@@ -421,10 +433,15 @@ which is built yet. Both stand in ``signoff/pending``.
    * - D7
      - A PMOS-only mux does not turn on at the lowest taps at slow_cold.
      - minor
-     - Transmission gates at the lowest taps.
-     - not built yet (trimmed_threshold, readout).
+     - The taps lie at 0.35 V or more at every corner (0.67 to 0.75 V at
+       slow_cold), where a PMOS switch with its gate at VSS and its well on
+       the string's top is on, so the tree is PMOS throughout and needs no
+       transmission gates.
+     - The mux cell's rows at slow_cold: tap_error and the settling of a
+       code step from 0 to 31.
    * - D8
      - The muxes about double the device count and CI's time.
      - minor
-     - Time one macro run with the muxes before building the rest.
-     - CI's wall time, printed by ``.ci/run``. The muxes are not built yet.
+     - One macro run was timed with the flag mux before the rest was built:
+       the threshold bench at tt went from 113 s to 200 s on schematics.
+     - CI's wall time, printed by ``.ci/run`` and recorded in the README.

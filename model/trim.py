@@ -15,14 +15,14 @@ TRIM_VDD = 1.2
 CODE_TOP = 31
 
 NOMINAL_HZ = {"low": 2e6, "high": 20e6}
-SETTLE_S = {"low": 30e-6, "high": 10e-6}
-DWELL_S = 5e-6
+SETTLE_S = {"low": 30e-6, "high": 5e-6}
+DWELL_S = {"low": 5e-6, "high": 3e-6}
 HIGH_START_ABOVE_LOW = 5
 
-# Steady reading at the corner: 0.1 mV pp steps from 5 % under the ramp's reading
+# Steady reading at the corner: 0.1 mV pp steps from under a quick ramp's reading
 STEADY_STEP_MVPP = 0.1
 STEADY_STEPS = 20
-STEADY_FIRST = (0.95, 0.90)
+STEADY_FIRST = (0.90, 0.85)
 STEADY_DWELL_S = {"low": 8e-6, "high": 2.5e-6}
 
 
@@ -50,6 +50,20 @@ def test_header(folder):
     return path
 
 
+def printed(log, name, keys):
+    """The figures that a run echoed, refusing a run that left one out."""
+    figures = {}
+    with open(log) as handle:
+        for line in handle:
+            match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    missing = [key for key in keys if key not in figures]
+    if missing:
+        raise bench.SimulationError(f"{name}: {', '.join(missing)} not printed")
+    return figures
+
+
 def search(folder, header, band, code_start):
     """One search run; returns the code at which FLAG set and the run's figures."""
     settings = {
@@ -57,20 +71,12 @@ def search(folder, header, band, code_start):
         "trim_tone_mvpp": f"{TRIM_TONE_MVPP:g}",
         "trim_code_start": str(code_start),
         "trim_settle_s": f"{SETTLE_S[band]:g}",
-        "trim_dwell_s": f"{DWELL_S:g}",
+        "trim_dwell_s": f"{DWELL_S[band]:g}",
         "trim_range": "0" if band == "low" else "1",
     }
     name = f"trim_{band}_from_{code_start}"
     log = bench.simulate(folder, name, "benches/trim.sp", header=header, settings=settings)
-    figures = {}
-    with open(log) as handle:
-        for line in handle:
-            match = re.match(r"^(trim_\w+)\s*=\s*(\S+)", line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    for key in ("trim_code", "trim_tone_mvpp", "trim_centre_mhz"):
-        if key not in figures:
-            raise bench.SimulationError(f"{name}: {key} not printed")
+    figures = printed(log, name, ("trim_code", "trim_tone_mvpp", "trim_centre_mhz"))
     return int(round(figures["trim_code"])), figures
 
 
@@ -87,9 +93,9 @@ def trim_band(folder, header, band, code_start):
 
 
 def ramp_thresholds(folder, codes):
-    """The threshold bench's ramp reading at the corner with the trimmed codes."""
+    """Quick ramp readings at the corner with the trimmed codes, which read a few percent high."""
     parameters = f"trim_low={codes['low']} trim_high={codes['high']}"
-    bench.simulate(folder, "threshold", "benches/threshold.sp", parameters)
+    bench.simulate(folder, "ramp", "benches/trim_ramp.sp", parameters)
     readings = {}
     for band in ("low", "high"):
         reading = read_threshold(os.path.join(folder, f"ramp_{band}.txt"), os.path.join(folder, f"ramp_{band}.meta"))
@@ -114,14 +120,7 @@ def steady_threshold(folder, codes, band, ramp_mvpp):
         }
         name = f"steady_{band}_from_{round(100 * fraction)}"
         log = bench.simulate(folder, name, "benches/steady_threshold.sp", settings=settings)
-        figures = {}
-        with open(log) as handle:
-            for line in handle:
-                match = re.match(r"^(steady_\w+)\s*=\s*(\S+)", line)
-                if match:
-                    figures[match.group(1)] = float(match.group(2))
-        if "steady_steps" not in figures or "steady_mvpp" not in figures:
-            raise bench.SimulationError(f"{name}: steady_steps or steady_mvpp not printed")
+        figures = printed(log, name, ("steady_steps", "steady_mvpp"))
         if figures["steady_steps"] > 0:
             return figures["steady_mvpp"]
         print(f"{band} range: no set edge on the staircase from {first:.3f} mV pp", file=sys.stderr, flush=True)
@@ -140,7 +139,7 @@ def main():
         start = min(CODE_TOP, codes["low"] + HIGH_START_ABOVE_LOW)
         codes["high"], searches["high"] = trim_band(folder, header, "high", start)
 
-        # Read each range at the corner, first on the ramp and then on steady tones
+        # Read each range at the corner, first on a quick ramp and then on steady tones
         ramp = ramp_thresholds(folder, codes)
         trimmed = {band: steady_threshold(folder, codes, band, ramp[band]) for band in ("low", "high")}
     except (ParameterError, bench.SimulationError, RecordError, ValueError, OSError) as error:
@@ -150,7 +149,7 @@ def main():
     for band in ("low", "high"):
         print(f"code_{band} = {codes[band]}")
         print(f"trimmed_{band}_mvpp = {trimmed[band]:.4f}")
-        print(f"trimmed_ramp_{band}_mvpp = {ramp[band]:.4f}")
+        print(f"quick_ramp_{band}_mvpp = {ramp[band]:.4f}")
         print(f"test_tone_{band}_mvpp = {searches[band]['trim_tone_mvpp']:.4f}")
         print(f"test_centre_{band}_mhz = {searches[band]['trim_centre_mhz']:.4f}")
     return 0

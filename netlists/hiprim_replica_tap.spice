@@ -8,7 +8,7 @@
 * resistance, 47.43 kohm) and a unit 1.892 kohm (0.0399 of it), so code 10
 * (CODE_NOMINAL) gives the untrimmed offset and codes 0 to 31 span 0.60 to
 * 1.84 times it. The detector's conversion takes about half of the offset's
-* change, so a unit moves the threshold by about 2 % (0.36 mV pp at tt).
+* change, so a unit moves the threshold by about 2 % (0.35 mV pp at tt).
 * Every unit and the fixed part are 83.5 % rhigh and 16.5 % rppd by
 * resistance, the mix that flattened the untrimmed threshold over
 * temperature, so every code has the same temperature coefficient. The

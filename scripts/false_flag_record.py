@@ -32,7 +32,7 @@ def write_corner(folder):
         handle.write(f".lib {models}/cornerMOSlv.lib mos_tt\n")
         handle.write(f".lib {models}/cornerRES.lib res_typ\n")
         handle.write(f".lib {models}/cornerCAP.lib cap_typ\n")
-        handle.write(".option method=gear reltol=1e-4 rshunt=1e10\n.temp 27\n.param vdd=1.2\n.param vmon=1.2\n")
+        handle.write(".option method=gear reltol=1e-4 rshunt=1e12\n.temp 27\n.param vdd=1.2\n.param vmon=1.2\n")
         handle.write(f".include {os.path.join(ROOT, 'benches', 'trim_nominal.inc')}\n")
     cells = os.path.join(folder, "cells.spice")
     with open(cells, "w") as handle:

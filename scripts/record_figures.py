@@ -12,9 +12,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+
 
 
 def figures(folder):
-    """Figures printed by a run's deck and its post script, in the order printed."""
+    """Figures printed by a run's deck or command and its post script, in the order printed."""
     found = []
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.exists():
             for line in path.read_text(errors="replace").splitlines():

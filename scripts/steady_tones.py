@@ -49,7 +49,7 @@ def prepare(bench, folder):
     else:
         body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     leaves = "".join(f".include netlists/hiprim_{leaf}.spice\n" for leaf in LEAVES)
-    options = ".options method=gear reltol=1e-4 rshunt=1e10\n"
+    options = ".options method=gear reltol=1e-4 rshunt=1e12\n"
     (folder / "run.sp").write_text(body[0] + "\n" + header() + leaves + options + "\n".join(body[1:]) + "\n")
 
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import fit  # noqa: E402
 from model.hiprim_model import TRIM_TONE_MVPP  # noqa: E402
-from scripts.record_figures import FIGURE, figures  # noqa: E402
+from scripts.record_figures import figures  # noqa: E402
 
 BANDS = ("low", "high")
 PROCESS_CORNERS = {"tt_test": "tt", "ss_test": "slow_cold", "ff_test": "fast_hot"}
@@ -26,25 +26,12 @@ def code_readings(spec):
     return dict(sorted(readings.items()))
 
 
-def command_figures(folder):
-    """Figures that a command bench printed into its command.log."""
-    path = folder / "command.log"
-    if not path.exists():
-        return {}
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="the trim record's folder, build/signoff/hiprim_trim_record")
     parser.add_argument("out", help="record to write")
     parser.add_argument("--command", required=True, help="the command that made the run, for the header")
-    parser.add_argument("--found", help="a signoff run of signoff/hiprim.toml whose trim bench found the codes")
+    parser.add_argument("--found", help="a signoff run of signoff/hiprim_trim.toml whose trim bench found the codes")
     options = parser.parse_args()
     spec = pathlib.Path(options.folder) / "spec"
     lines = [f"# written by {options.command} on {datetime.date.today()}, drawn core extracted", ""]
@@ -89,7 +76,7 @@ def main():
             continue
         predicted = {band: bands[band].trim_code(TRIM_TONE_MVPP) for band in BANDS}
         steps = {band: bands[band].step_mvpp(predicted[band]) for band in BANDS}
-        found = command_figures(found_folder / corner) if found_folder else {}
+        found = dict(figures(found_folder / corner)) if found_folder else {}
         row = f"{condition:<10}{corner:<11}{predicted['low']:>10}{predicted['high']:>11}"
         row += f"{steps['low']:>10.3f}{steps['high']:>11.3f}"
         for band, width in (("low", 10), ("high", 11)):

@@ -95,3 +95,13 @@ def test_test_header_refuses_a_header_it_cannot_move(tmp_path, monkeypatch, miss
     monkeypatch.setenv("SIGNOFF_HEADER", write_header(tmp_path, lines))
     with pytest.raises(ParameterError, match="expected one line"):
         trim.test_header(str(tmp_path))
+
+
+def test_printed_figures_refuse_a_missing_one(tmp_path):
+    print("checking that a search log without its code is refused")
+    log = tmp_path / "trim.log"
+    log.write_text("FLAG stayed low down to code 0\ntrim_tone_mvpp = 18.1796\ntrim_centre_mhz = 1.98258\n")
+    with pytest.raises(trim.bench.SimulationError, match="trim_code not printed"):
+        trim.printed(str(log), "trim_low_from_31", ("trim_code", "trim_tone_mvpp"))
+    log.write_text("trim_code = 16\ntrim_tone_mvpp = 18.1796\n")
+    assert trim.printed(str(log), "trim_low_from_31", ("trim_code",))["trim_code"] == 16
