@@ -3,9 +3,9 @@
 .include netlists/hiprim.spice
 
 VRNG rsrc 0 PWL(0 0 {ramp_s} {vdd} 25u {vdd} 25.2u 0 40u 0 40.2u {vdd})
-* KLU: with the default sparse solver the 200 ps RANGE edge at 25 us stopped
-* the run at ss, 1.08 V, 125 C, bcs (timestep too small at the hold)
-.options method=gear reltol=1e-4 klu
+* The default sparse solver: with the tap mux in the macro, KLU stopped the
+* run with a time step too small at the hold within the first microsecond
+.options method=gear reltol=1e-4
 .save v(vdd) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.hold)
 
 .control

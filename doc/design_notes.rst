@@ -775,6 +775,24 @@ Trimmed threshold at slow_cold (open)
    The row trimmed_threshold_high stays in ``signoff/pending`` with its
    figure at slow_cold.
 
+RANGE edge with INR's capacitor on VSS
+   With INR's 3 pF returned to VSS, the start-up bench at slow_cold (drawn
+   core extracted, default solver) saw FLAG rise 0.13 us after the first
+   RANGE edge, before the restarted hold reached the output gate. The edge
+   steps both string tops when the filter plates switch, and INS followed
+   at once while INR, filtered, did not. The capacitor now returns to the
+   replica's top, and the bench holds FLAG low for the whole run at tt and
+   slow_cold. The mux cell's code step then settles within 1.9 to 2.7 us.
+
+KLU in the start-up bench
+   The start-up bench used KLU, because the default solver had stopped at
+   the RANGE edge at ss, 1.08 V, 125 C, bcs in the first cut. With the tap
+   mux in the macro, KLU stopped with a time step too small at the hold
+   0.25 us into the run at tt (drawn core extracted), and at the crossings
+   it ran on for over ten minutes without finishing. The bench now uses the
+   default solver, which finishes at every corner and at the crossings of
+   ``make crossings`` that were run with it.
+
 Threshold reading at code 0
    In ``make trim-record`` the threshold bench at tt with both codes at 0
    stopped in the 20 MHz range with a time step too small at the bench's

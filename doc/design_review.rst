@@ -383,10 +383,12 @@ readout, which is not built yet and stands in ``signoff/pending``.
      - A readout step moves INR by about 14 mV through the shared string and
        can set FLAG.
      - serious
-     - A 3 pF capacitor on INR behind the flag mux, which with the string
-       and the mux gives a time constant near 1 us and settles within the
-       hold. Each readout trial starting from the readout comparator's low
-       state comes with the readout.
+     - A 3 pF capacitor on INR behind the flag mux, returned to the
+       replica's top so that a RANGE edge stays common to both comparator
+       inputs. With the mux and the string above the tap it gives a time
+       constant of about 0.5 us, which settles within the hold. Whether it
+       cuts the readout's kick enough, and each readout trial starting from
+       the readout comparator's low state, come with the readout.
      - The mux cell's settling row (a full-scale code step settles within
        7 us, ``signoff/hiprim_tap_mux.toml``) and the startup bench's
        RANGE edges. The readout bench's flag_edges row is not built yet

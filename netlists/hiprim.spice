@@ -25,14 +25,16 @@ XTAP ins ds topr dr tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap1
 + pfs pfr slo shi VDD VSS hiprim_replica_tap
 
 * Select FLAG's tap with the range's trim code
-* INR's capacitor and the resistance behind it (the string below the tap,
-* about 250 kohm into the replica's drain, and the mux, about 100 kohm at tt)
-* give a time constant of about 1 us, which the hold covers after a RANGE edge.
+* INR's capacitor returns to the replica's top, so INR follows the step that
+* a RANGE edge puts on both string tops. Returned to VSS, it held INR while
+* INS stepped, and FLAG rose before the hold did at slow_cold. With the mux
+* (about 100 kohm at tt) and the string above the tap it filters INR against
+* the top with a time constant of about 0.5 us.
 XTSEL TRIM_LOW0 TRIM_LOW1 TRIM_LOW2 TRIM_LOW3 TRIM_LOW4 TRIM_HIGH0 TRIM_HIGH1 TRIM_HIGH2 TRIM_HIGH3 TRIM_HIGH4
 + slo shi fs0 fs1 fs2 fs3 fs4 VDD VSS hiprim_trim_select
 XFMUX tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + inr fs0 fs1 fs2 fs3 fs4 topr VDD VSS hiprim_tap_mux
-XCINR inr VSS cap_cmim w=44.7u l=44.7u ; 3 pF
+XCINR inr topr cap_cmim w=44.7u l=44.7u ; 3 pF
 
 * Hold capacitors C4, 1.6 pF fixed and 14.4 pF for the 2 MHz range
 XC4S ds VSS cap_cmim w=32.7u l=32.7u

@@ -50,7 +50,7 @@ VFS3 fs3 0 {vdd*(floor(trim_low/8) - 2*floor(trim_low/16))}
 VFS4 fs4 0 {vdd*(floor(trim_low/16) - 2*floor(trim_low/32))}
 XFMUX tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + inr fs0 fs1 fs2 fs3 fs4 top_r vdd_det 0 hiprim_tap_mux
-XCINR inr 0 cap_cmim w=44.7u l=44.7u
+XCINR inr top_r cap_cmim w=44.7u l=44.7u
 
 * top-level capacitors
 XC4FS d_s 0 cap_cmim w=32.66u l=32.66u

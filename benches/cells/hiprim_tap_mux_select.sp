@@ -96,7 +96,7 @@ XREFERENCE reference_top reference_bottom
 * Mux with its well on the string's top and the comparator gate's capacitor on OUT
 XDUT tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + out s0 s1 s2 s3 s4 string_top vdd 0 hiprim_tap_mux
-COUT out 0 3p
+COUT out string_top 3p
 
 .control
 set num_threads=1

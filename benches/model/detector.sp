@@ -35,7 +35,7 @@ VFS3 fs3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 VFS4 fs4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 XFMUX tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + inr fs0 fs1 fs2 fs3 fs4 topr vdd 0 hiprim_tap_mux
-XCINR inr 0 cap_cmim w=44.7u l=44.7u
+XCINR inr topr cap_cmim w=44.7u l=44.7u
 .csparam code_vec={code}
 XC4S ds 0 cap_cmim w=32.7u l=32.7u
 XC4R dr 0 cap_cmim w=32.7u l=32.7u
