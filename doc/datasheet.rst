@@ -223,7 +223,7 @@ The table gives every figure of the specification and of the project's own
 rows as its minimum, typical and maximum over the corners tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C,
 passives bcs). The typical value is the one at tt. The extracted column runs
-the detector pair, the replica tap and the comparator extracted from their
+the detector pair, the replica tap, the tap mux and the comparator extracted from their
 layouts and the other blocks as schematics. The model column is the
 behavioural model of ``model/``, fitted to block simulations at each corner.
 Schematic-only runs were not made for this circuit. The ac and noise benches
@@ -446,7 +446,8 @@ hysteresis from the comparator's trip points.
 Over the crossings, the threshold stays within 13 to 25 mV pp in both ranges,
 from 13.17 mV pp with IBIAS at 0.9 times at ff, 1.32 V, -40 C with bcs
 passives to 24.41 mV pp with IBIAS at 1.1 times at ff, 1.08 V, 125 C with wcs
-passives. The figures below are from ``make crossings`` (``runs/crossings.md``
+passives. The figures below are from ``make crossings`` on the circuit just
+before the tap DAC, which was not run again on the DAC (``runs/crossings.md``
 and ``runs/crossings.csv``), with the drawn core extracted. The cases that
 once failed run again in CI in ``signoff/hiprim_crossings.toml``.
 
@@ -554,9 +555,11 @@ A part trimmed at 27 C and 1.2 V keeps its threshold only as well as the
 untrimmed threshold follows its own 27 C, 1.2 V value over temperature and
 supply. The table gives that value for each process, with its passives
 corner, and the threshold at -40 and 125 C with 1.08 and 1.32 V as a ratio
-of it, for the circuit of this release (after) and for the one before the
-filter and gain stages were flattened over temperature (before). The aim is
-0.88 to 1.12. The figures come from ``make drift`` (``runs/drift.txt`` and
+of it, for the circuit just before the tap DAC (after) and for the one
+before the filter and gain stages were flattened over temperature (before).
+The DAC's tap at code 10 has the resistance and resistor mix of the tap that
+the record ran, and the record was not run again on the DAC. The aim is 0.88
+to 1.12. The figures come from ``make drift`` (``runs/drift.txt`` and
 ``runs/drift_landed.txt``, threshold bench, drawn core extracted).
 
 .. list-table::
@@ -818,7 +821,7 @@ Sources of the figures
      - the model bench, ``python3 -m model.bench``, in the same CI run
      - drawn core extracted
    * - Model at slow_cold and fast_hot
-     - ``make model-corners`` (``runs/model_corners.txt``)
+     - ``make model-corners`` (``runs/model_corners.txt``), on the circuit just before the tap DAC
      - drawn core extracted
    * - Crossings
      - ``make crossings`` (``signoff run signoff/records/crossings.toml``), and ``signoff run signoff/hiprim_crossings.toml`` in CI

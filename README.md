@@ -13,7 +13,7 @@ The rail reaches the filter through a 2 pF MIM coupler. The band-pass filter is 
 
 ## Results
 
-The macro's figures come from two kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell gives the extracted-core figure, then the model's figure where the model makes one. The extracted-core figures are from `signoff run signoff/hiprim.toml`, run by `.ci/run` on a clean clone of commit bbbddf3, where the detector pair, replica tap and comparator run extracted from their layouts and the other blocks as schematics (the sign-off command labels such mixed runs "schematic" in its tables). The model's figures come from the model bench (`python3 -m model.bench`), which fits the Python model to block simulations with the drawn core extracted: at tt in the same CI run, and at slow_cold and fast_hot from `make model-corners` (`runs/model_corners.txt`). Schematic-only runs of every bench were not made for this circuit. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum and its source.
+The macro's figures come from two kinds of run at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). Each cell gives the extracted-core figure, then the model's figure where the model makes one. The extracted-core figures are from `signoff run signoff/hiprim.toml`, run by `.ci/run` on a clean clone of commit b5e2702, where the detector pair, replica tap, tap mux and comparator run extracted from their layouts and the other blocks as schematics (the sign-off command labels such mixed runs "schematic" in its tables). The model's figures come from the model bench (`python3 -m model.bench`), which fits the Python model to block simulations with the drawn core extracted: at tt in the same CI run, and at slow_cold and fast_hot from `make model-corners` (`runs/model_corners.txt`), which was run on the circuit just before the tap DAC. Schematic-only runs of every bench were not made for this circuit. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum and its source.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ Run the tests: the Python tests, the drawn cells and their rule checks, then eve
 
     make test
 
-Both commands first install the Python packages they need (`requirements.txt`) with pip. The longer records are make targets whose results, failures included, are committed under `runs/`. The crossings, drift, two-tone, VDD-tone, steady-tone and model-corner records were written on the circuit of this release; the false-flag record was written before the threshold benches moved the ring and the ramp onto one power-up (commit 9b9fd44), before the filter and gain stages were flattened over temperature and before the gain ahead of the detector was lowered, and was not run again:
+Both commands first install the Python packages they need (`requirements.txt`) with pip. The longer records are make targets whose results, failures included, are committed under `runs/`. The trim record was written on the circuit of this release. The crossings, drift, two-tone, VDD-tone, steady-tone and model-corner records were written on the circuit before the tap DAC, whose tap at code 10 has the same resistance and resistor mix, and were not run again: `make crossings` and `make drift` were started on this release's circuit and stopped for time before they finished. The untrimmed threshold at tt moved from 16.95 and 16.73 to 16.95 and 16.69 mV pp with the DAC (threshold bench, drawn core extracted). The false-flag record is older still: it was written before the threshold benches moved the ring and the ramp onto one power-up (commit 9b9fd44), before the filter and gain stages were flattened over temperature and before the gain ahead of the detector was lowered:
 
 | Command | Record |
 |---|---|
@@ -128,7 +128,7 @@ Both commands first install the Python packages they need (`requirements.txt`) w
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/hiprim.toml` | models | every locked row and the project's own rows at tt, slow_cold and fast_hot, with the three drawn cells extracted, and the two planted circuit faults (swapped comparator inputs, and the gain stages' shunt a tenth of its length) |
+| `signoff/hiprim.toml` | models | every locked row and the project's own rows at tt, slow_cold and fast_hot, with the four drawn cells extracted, and the two planted circuit faults (swapped comparator inputs, and the gain stages' shunt a tenth of its length) |
 | `signoff/hiprim_trim.toml` | models | the trim rows at tt, slow_cold and fast_hot: each range trimmed at the corner's process, 27 C and 1.2 V, then read at the corner |
 | `signoff/hiprim_crossings.toml` | models | the crossing cases that failed in the first cut or in a later review: the hold, the 20 MHz flag, and the threshold window at the hot 1.08 V crossings, at the two coldest 20 MHz centres (tt -40 C, ff 1.32 V -40 C bcs) and with IBIAS at 1.1 and 0.9 times |
 | `signoff/hiprim_detector_pair.toml` | analog | DRC, LVS and the detectors' rest match, extracted |
