@@ -191,30 +191,31 @@ trim-record``).
    * - tt
      - 14 / 16
      - 13 / 16
-     - 17.91 / 18.15
-     - 16.95 / 16.69
+     - 17.92 / 18.18
+     - 16.95 / 16.72
    * - slow_cold
-     - 10 / 10
+     - 11 / 10
      - 9 / 10
-     - 20.03 / 20.38
-     - 20.51 / 21.06
+     - 20.59 / 20.35
+     - 20.47 / 20.95
    * - fast_hot
      - 20 / 24
      - 19 / 26
-     - 19.41 / 19.87
-     - 16.72 / 16.31
+     - 19.48 / 19.87
+     - 16.79 / 16.35
 
-The trimmed window is 15.84 to 20.16 mV pp (18 mV pp within 12 %). The 20 MHz
-range at slow_cold misses it, because the chain's gain falls at -40 C and
+The trimmed window is 15.84 to 20.16 mV pp (18 mV pp within 12 %). Both
+ranges miss it at slow_cold, because the chain's gain falls at -40 C and
 1.08 V while the tap cannot flatten the cold end without steepening the hot
-one (see "Threshold over temperature and supply"). The model's codes come
+one (see "Threshold over temperature and supply"), and where the code lands
+inside its step adds up to 2 %. The model's codes come
 from its fit at each process's 27 C and 1.2 V at code 10. It predicts a
 threshold about 2 % above the steady one, so it finds codes up to one lower
 than the bench, except in the 20 MHz range at ff, where its step is smaller
 and it finds two higher. The found codes and trimmed thresholds come from
-``signoff sim signoff/hiprim_trim.toml trim`` at each corner with the drawn
-core extracted, the untrimmed thresholds from the threshold bench, and the
-predictions from ``runs/trim.txt``.
+``signoff run signoff/hiprim_trim.toml`` in the CI run of commit b5e2702,
+the untrimmed thresholds from the threshold bench in the same run, all with
+the drawn core extracted, and the predictions from ``runs/trim.txt``.
 
 Characteristics
 ---------------
@@ -244,7 +245,7 @@ at slow_cold.
 
    * - Set time, 40 mV pp at the 2 MHz centre (rows 1, 2)
      - at most 5 us
-     - 1.12 / 1.12 / 1.38
+     - 1.12 / 1.13 / 1.39
      - no model figure
      - flag_low.set_us, us
 
@@ -256,7 +257,7 @@ at slow_cold.
 
    * - Set time, 40 mV pp at the 20 MHz centre (rows 1, 2)
      - at most 1 us
-     - 0.195 / 0.195 / 0.231
+     - 0.200 / 0.200 / 0.240
      - no model figure
      - flag_high.set_us, us
 
@@ -292,7 +293,7 @@ at slow_cold.
 
    * - Centre, 2 MHz range (row 4)
      - 1.3 to 3.1 MHz
-     - 1.782 / 2.011 / 2.247
+     - 1.782 / 2.011 / 2.246
      - 1.780 / 2.011 / 2.253
      - ac.centre_low_mhz; model.centre_low_mhz, MHz
 
@@ -316,26 +317,26 @@ at slow_cold.
 
    * - Threshold sigma, 30 mismatch samples at slow_cold, 2 MHz range (row 5)
      - at most 2 mV pp, stretch 1
-     - - / 1.33 / -
+     - - / 1.40 / -
      - no model figure
      - threshold.low_mvpp, mV pp
 
    * - Threshold sigma, 30 mismatch samples at slow_cold, 20 MHz range (row 5)
      - at most 2 mV pp, stretch 1
-     - - / 1.32 / -
+     - - / 1.39 / -
      - no model figure
      - threshold.high_mvpp, mV pp
 
    * - Supply current with IBIAS, tt (row 6)
      - at most 500 uA
-     - - / 314.6 / -
+     - - / 314.5 / -
      - no model figure
      - supply.idd_ua, uA
 
    * - Model against transistors, larger range difference (row 7)
      - at most 3 mV pp at tt
      - not run
-     - 0.69 / 0.69 / 0.72
+     - 0.70 / 0.70 / 0.72
      - model.error_mvpp, mV pp
 
    * - Input-referred noise, 2 MHz range (stretch)
@@ -352,13 +353,13 @@ at slow_cold.
 
    * - Ring-down after ten periods, 2 MHz range
      - at most 0.1
-     - 0.0002 / 0.0006 / 0.0009
+     - 0.0002 / 0.0004 / 0.0006
      - no model figure
      - ring.decay_low
 
    * - Ring-down after ten periods, 20 MHz range
      - at most 0.1
-     - 0.0004 / 0.0005 / 0.0007
+     - 0.0003 / 0.0004 / 0.0007
      - no model figure
      - ring.decay_high
 
@@ -370,25 +371,25 @@ at slow_cold.
 
    * - Start-up to ready
      - at most 50 us
-     - 10.3 / 13.0 / 16.9
+     - 10.2 / 13.0 / 16.9
      - no model figure
      - startup.ready_us, us
 
    * - Threshold, 2 MHz range
      - 13 to 25 mV pp
-     - 16.72 / 16.95 / 20.51
-     - 16.37 / 16.85 / 20.41
+     - 16.79 / 16.95 / 20.47
+     - 16.37 / 16.86 / 20.41
      - threshold.low_mvpp; model.predicted_low_mvpp, mV pp
 
    * - Threshold, 20 MHz range
      - 13 to 25 mV pp
-     - 16.31 / 16.73 / 21.06
-     - 15.59 / 16.05 / 20.34
+     - 16.35 / 16.72 / 20.95
+     - 15.59 / 16.02 / 20.34
      - threshold.high_mvpp; model.predicted_high_mvpp, mV pp
 
    * - Split of the two ranges' thresholds
      - at most 10 %
-     - 1.3 / 1.3 / 2.7
+     - 1.4 / 1.4 / 2.7
      - no model figure
      - threshold.range_split_pct, %
 
@@ -400,19 +401,19 @@ at slow_cold.
 
    * - Reading moved by halving the ramp rate, 2 MHz range, tt
      - at most 2 %
-     - - / 1.09 / -
+     - no reading, the half-rate run stopped (see below)
      - no model figure
      - threshold_rate_low.rate_shift_low_pct, %
 
    * - Reading moved by halving the ramp rate, 20 MHz range, tt
      - at most 2 %
-     - - / 1.49 / -
+     - - / 1.55 / -
      - no model figure
      - threshold_rate_high.rate_shift_high_pct, %
 
    * - Hold after power-up
      - 7 to 22 us
-     - 10.3 / 13.0 / 16.9
+     - 10.2 / 13.0 / 16.9
      - no model figure
      - startup.hold_us, us
 
@@ -424,20 +425,22 @@ at slow_cold.
 
    * - Hysteresis at the pin, 2 MHz range
      - none
-     - 2.94 / 3.82 / 5.56
-     - 2.14 / 2.97 / 4.61
+     - 2.92 / 3.78 / 5.62
+     - 2.14 / 2.99 / 4.61
      - threshold.hysteresis_low_mvpp; model: threshold less release, mV pp
 
    * - Hysteresis at the pin, 20 MHz range
      - none
-     - 3.46 / 4.19 / 5.97
-     - 2.14 / 2.83 / 4.39
+     - 3.47 / 4.23 / 5.99
+     - 2.14 / 2.84 / 4.39
      - threshold.hysteresis_high_mvpp; model: threshold less release, mV pp
 
 The threshold figures are readings of a slow amplitude ramp, taken at the
 first rise of FLAG. A steady tone sets FLAG slightly lower. Halving the ramp's
-rate moves the reading by 1.09 and 1.49 % at tt (benches threshold_rate_low
-and threshold_rate_high, drawn core extracted). The hysteresis figures are
+rate moves the reading by 1.55 % at tt in the 20 MHz range (bench
+threshold_rate_high, drawn core extracted). In the 2 MHz range the half-rate
+run stopped with a time step too small in the CI run of commit b5e2702, so
+the last reading is the 1.09 % of the circuit before the tap DAC. The hysteresis figures are
 the threshold bench's: after the ramp the tone falls at twice the ramp's
 rate until FLAG falls, and the hysteresis is the reading less the amplitude
 at that fall. The model predicts the steady-state threshold and its own
@@ -761,7 +764,8 @@ The plots are drawn by ``scripts/plot_datasheet.py`` with the label "CI run
 of commit bbbddf3", as ``make datasheet-plots`` draws them, from the folder
 that ``signoff run signoff/hiprim.toml`` left in ``build/signoff/hiprim`` in
 the CI run of commit bbbddf3, and from ``runs/crossings.csv``. Each names its
-run in its caption.
+run in its caption. They show the circuit before the tap DAC and were not
+drawn again. The table above holds this circuit's figures.
 
 .. figure:: datasheet/filter_response.png
 
@@ -815,7 +819,7 @@ Sources of the figures
      - Command
      - Netlists
    * - Extracted
-     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on a clean clone of commit bbbddf3
+     - ``signoff run signoff/hiprim.toml``, run by ``.ci/run`` on a clean clone of commit b5e2702
      - drawn core extracted, other blocks as schematics
    * - Model at tt
      - the model bench, ``python3 -m model.bench``, in the same CI run

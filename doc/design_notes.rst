@@ -739,11 +739,14 @@ Start of the 20 MHz search
    already set at the first code. The bench then searches again from 31.
 
 Trimmed threshold at slow_cold (open)
-   A part trimmed at ss, 27 C and 1.2 V reads 20.03 and 20.38 mV pp at
-   slow_cold (codes 10 and 10, drawn core extracted, ``signoff sim
-   signoff/hiprim_trim.toml trim --corner slow_cold``), over the trimmed
-   window's 20.16 mV pp in the 20 MHz range, while fast_hot reads 19.41 and
-   19.87 (codes 20 and 24). The model's parameters at each process's 27 C,
+   In the CI run of commit b5e2702 a part trimmed at ss, 27 C and 1.2 V
+   reads 20.59 and 20.35 mV pp at slow_cold (codes 11 and 10, drawn core
+   extracted), over the trimmed window's 20.16 mV pp in both ranges, while
+   fast_hot reads 19.48 and 19.87 (codes 20 and 24). An earlier run of the
+   same tap, with INR's capacitor still on VSS, trimmed the 2 MHz range to
+   code 10 and read 20.03 and 20.38 (``signoff sim signoff/hiprim_trim.toml
+   trim --corner slow_cold``), so where the code lands inside its step
+   decides the 2 MHz row. The model's parameters at each process's 27 C,
    1.2 V (``signoff sim signoff/records/trim.toml model``) and at the
    corner put the rise at slow_cold in the chain's gain (filter +5.5 and
    +7.6 log percent, each stage +3 to +4), partly offset by the detector
@@ -772,8 +775,9 @@ Trimmed threshold at slow_cold (open)
      27.48 um rppd, not kept). On schematics slow_cold read 19.98 and
      20.14 mV pp and fast_hot 19.72 and 20.30 (codes 12 and 12, 22 and 27),
      so the 20 MHz row moved from slow_cold to fast_hot, as the model said.
-   The row trimmed_threshold_high stays in ``signoff/pending`` with its
-   figure at slow_cold.
+   The rows trimmed_threshold_low and trimmed_threshold_high stay in
+   ``signoff/pending`` with their figures at slow_cold, and the runs of the
+   three attempts are kept in ``runs/trim_attempts/``.
 
 RANGE edge with INR's capacitor on VSS
    With INR's 3 pF returned to VSS, the start-up bench at slow_cold (drawn
@@ -799,6 +803,20 @@ Threshold reading at code 0
    hold counter (node held, 40.7 us), after a clean 2 MHz reading. Every
    other code read. The cause was not looked into, and the record keeps the
    failure.
+
+CI with the tap DAC
+   ``.ci/run`` on a clean clone of commit b5e2702 took 4308 s on 8 cores on
+   an otherwise idle machine, against an aim of 30 minutes, with the three
+   macro configurations side by side (hiprim 4191 s, hiprim_trim 2242 s,
+   hiprim_crossings 1559 s). The threshold runs took 529 s each on average
+   against 131 s in the run of a974392. It failed in two configurations.
+   The half-rate ramp of threshold_rate_low at tt stopped with a time step
+   too small at the hold node when FLAG rose, 79 us after the hold, after
+   the full-rate ramp of the same deck had read. hiprim_trim failed because
+   its out-of-reach lists named text rather than record files and its 2 MHz
+   row at slow_cold, which trimmed to code 11 in this run, was not listed;
+   ``signoff run signoff/hiprim_trim.toml`` on a clean clone of fc70e95,
+   which mends both, ended SIGNOFF OPEN with the same figures (1399 s).
 
 Model
 -----

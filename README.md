@@ -17,45 +17,47 @@ The macro's figures come from two kinds of run at the corners tt (1.2 V, 27 C), 
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| 1, 2: set time, 40 mV pp at the 2 MHz centre | at most 5 us | 1.12 us | 1.38 us | 1.12 us | flag_low |
+| 1, 2: set time, 40 mV pp at the 2 MHz centre | at most 5 us | 1.13 us | 1.39 us | 1.12 us | flag_low |
 | 1, 2: stays low, 8 mV pp at the 2 MHz centre | at least 10 us | 10.5 us | 10.5 us | 10.5 us | flag_low |
-| 1, 2: set time, 40 mV pp at the 20 MHz centre | at most 1 us | 0.195 us | 0.231 us | 0.212 us | flag_high |
+| 1, 2: set time, 40 mV pp at the 20 MHz centre | at most 1 us | 0.200 us | 0.240 us | 0.215 us | flag_high |
 | 1, 2: stays low, 8 mV pp at the 20 MHz centre | at least 2 us | 2.1 us | 2.1 us | 2.1 us | flag_high |
 | 3: stays low, 60 mV pp at 200 kHz and 20 MHz, 2 MHz range | at least 20 and 10 us | 20.5 and 10.5 us | 20.5 and 10.5 us | 20.5 and 10.5 us | reject_low |
 | 3: stays low, 60 mV pp at 2 MHz and 200 MHz, 20 MHz range | at least 2 us | 2.1 and 2.1 us | 2.1 and 2.1 us | 2.1 and 2.1 us | reject_high |
-| 4: centre, 2 MHz range | 1.3 to 3.1 MHz | 2.011 / 2.011 MHz | 1.782 / 1.780 MHz | 2.247 / 2.253 MHz | ac; model |
+| 4: centre, 2 MHz range | 1.3 to 3.1 MHz | 2.011 / 2.011 MHz | 1.782 / 1.780 MHz | 2.246 / 2.253 MHz | ac; model |
 | 4: centre, 20 MHz range | 13 to 31 MHz | 20.11 / 19.74 MHz | 18.25 / 18.01 MHz | 21.84 / 21.26 MHz | ac; model |
 | filter Q, 2 MHz range | at least 1.5 | 2.51 / 2.46 | 2.48 / 2.42 | 2.30 / 2.26 | ac; model |
 | filter Q, 20 MHz range | at least 1.5 | 2.58 / 2.57 | 2.39 / 2.35 | 2.46 / 2.50 | ac; model |
-| 5: threshold sigma, 30 samples, 2 MHz and 20 MHz ranges | at most 2 mV pp (stretch 1) |  | 1.33 and 1.32 mV pp |  | threshold |
-| 6: supply current, IBIAS included | at most 500 uA | 314.6 uA |  |  | supply |
-| 7: model against transistors, larger of the two ranges | at most 3 mV pp | 0.69 mV pp | 0.72 mV pp | 0.72 mV pp | model |
+| 5: threshold sigma, 30 samples, 2 MHz and 20 MHz ranges | at most 2 mV pp (stretch 1) |  | 1.40 and 1.39 mV pp |  | threshold |
+| 6: supply current, IBIAS included | at most 500 uA | 314.5 uA |  |  | supply |
+| 7: model against transistors, larger of the two ranges | at most 3 mV pp | 0.70 mV pp | 0.72 mV pp | 0.72 mV pp | model |
 | stretch: input-referred noise, 2 MHz range | at most 300 uV rms | 87 / 87 uV | 84 / 84 uV | 95 / 98 uV | noise; model |
 | stretch: input-referred noise, 20 MHz range | at most 300 uV rms | 210 / 205 uV | 208 / 204 uV | 224 / 218 uV | noise; model |
-| ring-down ten periods after a kick, 2 MHz and 20 MHz | at most 0.1 | 0.0006 and 0.0005 | 0.0009 and 0.0004 | 0.0002 and 0.0007 | ring |
+| ring-down ten periods after a kick, 2 MHz and 20 MHz | at most 0.1 | 0.0004 and 0.0004 | 0.0006 and 0.0003 | 0.0002 and 0.0007 | ring |
 | start-up with RANGE edges: FLAG stays low | at least 60 us | 61 us | 61 us | 61 us | startup |
-| start-up: ready | at most 50 us | 13.0 us | 16.9 us | 10.3 us | startup |
+| start-up: ready | at most 50 us | 13.0 us | 16.9 us | 10.2 us | startup |
 
 The ac and noise benches start their operating point from the macro's settled power-up state in each range (`scripts/settled_op.py`), because Newton's method alone found none at slow_cold. The project's own rows:
 
 | Project row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| threshold, 2 MHz range | 13 to 25 mV pp | 16.95 / 16.85 | 20.51 / 20.41 | 16.72 / 16.37 | threshold; model |
-| threshold, 20 MHz range | 13 to 25 mV pp | 16.73 / 16.05 | 21.06 / 20.34 | 16.31 / 15.59 | threshold; model |
-| hysteresis at the pin, 2 MHz and 20 MHz | none | 3.82 and 4.19 mV pp | 2.94 and 3.46 mV pp | 5.56 and 5.97 mV pp | threshold |
-| split of the two ranges' thresholds | at most 10 % | 1.3 % | 2.7 % | 2.5 % | threshold |
+| threshold, 2 MHz range | 13 to 25 mV pp | 16.95 / 16.86 | 20.47 / 20.41 | 16.79 / 16.37 | threshold; model |
+| threshold, 20 MHz range | 13 to 25 mV pp | 16.72 / 16.02 | 20.95 / 20.34 | 16.35 / 15.59 | threshold; model |
+| hysteresis at the pin, 2 MHz and 20 MHz | none | 3.78 and 4.23 mV pp | 2.92 and 3.47 mV pp | 5.62 and 5.99 mV pp | threshold |
+| split of the two ranges' thresholds | at most 10 % | 1.4 % | 2.3 % | 2.7 % | threshold |
 | FLAG edges after the first rise during the ramp | 0 | 0 and 0 | 0 and 0 | 0 and 0 | threshold |
-| reading moved by halving the ramp rate, 2 MHz and 20 MHz | at most 2 % | 1.09 and 1.49 % |  |  | threshold_rate_low, threshold_rate_high |
-| hold after power-up | 7 to 22 us | 13.0 us | 16.9 us | 10.3 us | startup |
+| reading moved by halving the ramp rate, 2 MHz and 20 MHz | at most 2 % | no reading and 1.55 % |  |  | threshold_rate_low, threshold_rate_high |
+| hold after power-up | 7 to 22 us | 13.0 us | 16.9 us | 10.2 us | startup |
 | FLAG stays low on a 100 us supply ramp | at least 140 us | 140.5 us | 140.5 us | 140.5 us | startup_slow |
 
 The trim bench (`signoff/hiprim_trim.toml`) trims each range at the corner's process, 27 C and 1.2 V, by stepping the code down from 31 under 18.18 mV pp at the centre until FLAG sets, then reads the threshold at the corner with steady tones (drawn core extracted). The model's codes come from its fit at each process's 27 C and 1.2 V (`make trim-record`, `runs/trim.txt`). The threshold rises by 0.33 to 0.37 mV pp per code at tt, and every step read rises.
 
 | Trim row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| code found, 2 MHz / 20 MHz (model's code) | 1 to 30 | 14 / 16 (13 / 16) | 10 / 10 (9 / 10) | 20 / 24 (19 / 26) |
-| trimmed threshold, 2 MHz range | 15.84 to 20.16 mV pp | 17.91 | 20.03 | 19.41 |
-| trimmed threshold, 20 MHz range | 15.84 to 20.16 mV pp | 18.15 | 20.38, missed | 19.87 |
+| code found, 2 MHz / 20 MHz (model's code) | 1 to 30 | 14 / 16 (13 / 16) | 11 / 10 (9 / 10) | 20 / 24 (19 / 26) |
+| trimmed threshold, 2 MHz range | 15.84 to 20.16 mV pp | 17.92 | 20.59, missed | 19.48 |
+| trimmed threshold, 20 MHz range | 15.84 to 20.16 mV pp | 18.18 | 20.35, missed | 19.87 |
+
+Both ranges miss the trimmed window at slow_cold, by 2.1 and 0.9 %. Between 27 C, 1.2 V and -40 C, 1.08 V the slow process's threshold rises about 12 %, mostly because the chain's gain falls, and where the code lands inside its step adds up to 2 % (an earlier run of the same circuit trimmed the 2 MHz range to code 10 and read 20.03 mV pp). A tap with less rhigh flattens the cold end only by steepening the hot end, which then fails at fast_hot. Both rows stand in `signoff/pending` with the records of three attempts (`runs/trim_attempts/`, design notes, "Trimmed threshold at slow_cold").
 
 The crossings are recorded by `make crossings` (`runs/crossings.md`, drawn core extracted). The threshold stays within 13 to 25 mV pp at every crossing, from 13.17 mV pp at ff, 1.32 V, -40 C with bcs passives and IBIAS at 0.9 times to 24.41 mV pp at ff, 1.08 V, 125 C with wcs passives and IBIAS at 1.1 times, and the hold ends within 8.0 to 20.9 us. The cases that once failed run again in CI in `signoff/hiprim_crossings.toml`.
 
@@ -68,7 +70,7 @@ The crossings are recorded by `make crossings` (`runs/crossings.md`, drawn core 
 
 The detector pair is drawn common-centroid: each detector stack and each PMOS source is split in halves in an ABBA row with dummies at both ends, with the two halves' STACK nodes joined. The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the four GDS files, and the rule scripts refuse a cell with nothing on a layer they need. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap straps from the signal string, is caught by LVS and by the tap-ratio row, and the DAC fault `tests/faults/tap_mux_select_swap.patch`, which exchanges select bits 0 and 1 in the mux's drawing, by LVS and by the mux's tap-error row (code 10 passes tap 9).
 
-The model's threshold is predicted from block parameters and is not fitted to the threshold itself. `.ci/run` on a clean clone of commit a974392, which changes no circuit after bbbddf3 and reads the settled state with the model's table reader, took 1319 s on 8 cores on an otherwise idle machine, against an aim of 30 minutes; `signoff/hiprim.toml` took 1008 s and `signoff/hiprim_crossings.toml` 258 s. The run of bbbddf3 took 1687 s with `make two-tone` beside it on two cores. Every configuration ends SIGNOFF PASS. The stretch rows of the threshold sigma (at most 1 mV pp) are missed at 1.33 and 1.32 mV pp, which gates nothing. `signoff/pending` names the threshold's drift over temperature and supply, which leaves 0.88 to 1.12 at four of the twelve cases of `make drift`, and the two modes that are not built yet.
+The model's threshold is predicted from block parameters and is not fitted to the threshold itself. `.ci/run` on a clean clone of commit b5e2702 took 4308 s on 8 cores on an otherwise idle machine, more than twice the aim of 30 minutes, and ended in failure. The three macro configurations ran side by side (`signoff/hiprim.toml` 4191 s, `signoff/hiprim_trim.toml` 2242 s, `signoff/hiprim_crossings.toml` 1559 s). The tap DAC and the mux make every macro run slower: the threshold bench at tt took 113 s before them and 200 s with them on schematics, and with the drawn core extracted the threshold runs took 529 s each on average in this run against 131 s in the last one. The thirty mismatch samples of the threshold bench, which row 5 asks for, are the largest share. Tried against it: KLU in the threshold bench (247 against 258 s at tt on schematics, not kept), the trim bench in a configuration of its own, and the three macro configurations side by side. `signoff/hiprim.toml` failed on one run: the half-rate ramp of `threshold_rate_low` at tt stopped with a time step too small at the hold node as FLAG rose, so that row has no reading. `signoff/hiprim_trim.toml` failed because its out-of-reach records were named as text rather than files and the 2 MHz row at slow_cold was not yet listed; after that was mended (commit fc70e95), `signoff run signoff/hiprim_trim.toml` on a clean clone ended SIGNOFF OPEN with the same figures. Every other configuration ends SIGNOFF PASS. The stretch rows of the threshold sigma (at most 1 mV pp) are missed at 1.40 and 1.39 mV pp, which gates nothing. `signoff/pending` names the trimmed threshold at slow_cold in both ranges, the threshold's drift over temperature and supply, which leaves 0.88 to 1.12 at four of the twelve cases of `make drift`, and the readout, which is not built yet.
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the VMON pin, so a triangle of 24 mV pp reads like a sine of about 19 mV pp.
 
@@ -110,7 +112,7 @@ Run the tests: the Python tests, the drawn cells and their rule checks, then eve
 
     make test
 
-Both commands first install the Python packages they need (`requirements.txt`) with pip. The longer records are make targets whose results, failures included, are committed under `runs/`. The trim record was written on the circuit of this release. The crossings, drift, two-tone, VDD-tone, steady-tone and model-corner records were written on the circuit before the tap DAC, whose tap at code 10 has the same resistance and resistor mix, and were not run again: `make crossings` and `make drift` were started on this release's circuit and stopped for time before they finished. The untrimmed threshold at tt moved from 16.95 and 16.73 to 16.95 and 16.69 mV pp with the DAC (threshold bench, drawn core extracted). The false-flag record is older still: it was written before the threshold benches moved the ring and the ramp onto one power-up (commit 9b9fd44), before the filter and gain stages were flattened over temperature and before the gain ahead of the detector was lowered:
+Both commands first install the Python packages they need (`requirements.txt`) with pip. The longer records are make targets whose results, failures included, are committed under `runs/`. The trim record was written on the circuit of this release. The crossings, drift, two-tone, VDD-tone, steady-tone and model-corner records were written on the circuit before the tap DAC, whose tap at code 10 has the same resistance and resistor mix, and were not run again: `make crossings` and `make drift` were started on this release's circuit and stopped for time before they finished. The untrimmed threshold at tt moved from 16.95 and 16.73 to 16.95 and 16.72 mV pp with the DAC (threshold bench, drawn core extracted, CI), at slow_cold from 20.51 and 21.06 to 20.47 and 20.95, and at fast_hot from 16.72 and 16.31 to 16.79 and 16.35. The false-flag record is older still: it was written before the threshold benches moved the ring and the ramp onto one power-up (commit 9b9fd44), before the filter and gain stages were flattened over temperature and before the gain ahead of the detector was lowered:
 
 | Command | Record |
 |---|---|
