@@ -817,6 +817,12 @@ CI with the tap DAC
    row at slow_cold, which trimmed to code 11 in this run, was not listed;
    ``signoff run signoff/hiprim_trim.toml`` on a clean clone of fc70e95,
    which mends both, ended SIGNOFF OPEN with the same figures (1399 s).
+   On a copy with ``rshunt=1e10`` in ``signoff/hiprim.toml`` the
+   threshold_rate_low bench at tt read 1.18 % and finished (``signoff sim
+   signoff/hiprim.toml threshold_rate_low --corner tt``), so the stronger
+   shunt is what let the solver through. The row stands in
+   ``signoff/pending`` until a shunt or solver setting is found that both
+   finishes every bench and leaves the mux's nodes unloaded.
 
 Model
 -----

@@ -70,7 +70,7 @@ The crossings are recorded by `make crossings` (`runs/crossings.md`, drawn core 
 
 The detector pair is drawn common-centroid: each detector stack and each PMOS source is split in halves in an ABBA row with dummies at both ends, with the two halves' STACK nodes joined. The cells' figures are from `signoff run signoff/CELL.toml` in the same CI run. The rows run nominal devices, so the detector pair's rest mismatch and the comparator's offset show what the layout adds, not device mismatch. `make rules` finds no LU.b and no wide-metal spacing violation on any of the four GDS files, and the rule scripts refuse a cell with nothing on a layer they need. The layout fault `tests/faults/replica_tap_wrong_string.patch`, which takes the tap straps from the signal string, is caught by LVS and by the tap-ratio row, and the DAC fault `tests/faults/tap_mux_select_swap.patch`, which exchanges select bits 0 and 1 in the mux's drawing, by LVS and by the mux's tap-error row (code 10 passes tap 9).
 
-The model's threshold is predicted from block parameters and is not fitted to the threshold itself. `.ci/run` on a clean clone of commit b5e2702 took 4308 s on 8 cores on an otherwise idle machine, more than twice the aim of 30 minutes, and ended in failure. The three macro configurations ran side by side (`signoff/hiprim.toml` 4191 s, `signoff/hiprim_trim.toml` 2242 s, `signoff/hiprim_crossings.toml` 1559 s). The tap DAC and the mux make every macro run slower: the threshold bench at tt took 113 s before them and 200 s with them on schematics, and with the drawn core extracted the threshold runs took 529 s each on average in this run against 131 s in the last one. The thirty mismatch samples of the threshold bench, which row 5 asks for, are the largest share. Tried against it: KLU in the threshold bench (247 against 258 s at tt on schematics, not kept), the trim bench in a configuration of its own, and the three macro configurations side by side. `signoff/hiprim.toml` failed on one run: the half-rate ramp of `threshold_rate_low` at tt stopped with a time step too small at the hold node as FLAG rose, so that row has no reading. `signoff/hiprim_trim.toml` failed because its out-of-reach records were named as text rather than files and the 2 MHz row at slow_cold was not yet listed; after that was mended (commit fc70e95), `signoff run signoff/hiprim_trim.toml` on a clean clone ended SIGNOFF OPEN with the same figures. Every other configuration ends SIGNOFF PASS. The stretch rows of the threshold sigma (at most 1 mV pp) are missed at 1.40 and 1.39 mV pp, which gates nothing. `signoff/pending` names the trimmed threshold at slow_cold in both ranges, the threshold's drift over temperature and supply, which leaves 0.88 to 1.12 at four of the twelve cases of `make drift`, and the readout, which is not built yet.
+The model's threshold is predicted from block parameters and is not fitted to the threshold itself. `.ci/run` on a clean clone of commit b5e2702 took 4308 s on 8 cores on an otherwise idle machine, more than twice the aim of 30 minutes, and ended in failure. The three macro configurations ran side by side (`signoff/hiprim.toml` 4191 s, `signoff/hiprim_trim.toml` 2242 s, `signoff/hiprim_crossings.toml` 1559 s). The tap DAC and the mux make every macro run slower: the threshold bench at tt took 113 s before them and 200 s with them on schematics, and with the drawn core extracted the threshold runs took 529 s each on average in this run against 131 s in the last one. The thirty mismatch samples of the threshold bench, which row 5 asks for, are the largest share. Tried against it: KLU in the threshold bench (247 against 258 s at tt on schematics, not kept), the trim bench in a configuration of its own, and the three macro configurations side by side. `signoff/hiprim.toml` failed on one run: the half-rate ramp of `threshold_rate_low` at tt stopped with a time step too small at the hold node as FLAG rose, so that row has no reading. `signoff/hiprim_trim.toml` failed because its out-of-reach records were named as text rather than files and the 2 MHz row at slow_cold was not yet listed; after that was mended (commit fc70e95), `signoff run signoff/hiprim_trim.toml` on a clean clone ended SIGNOFF OPEN with the same figures. Every other configuration ends SIGNOFF PASS. The stretch rows of the threshold sigma (at most 1 mV pp) are missed at 1.40 and 1.39 mV pp, which gates nothing. `signoff/pending` names the trimmed threshold at slow_cold in both ranges, the half-rate reading of the 2 MHz range at tt, the threshold's drift over temperature and supply, which leaves 0.88 to 1.12 at four of the twelve cases of `make drift`, and the readout, which is not built yet.
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the VMON pin, so a triangle of 24 mV pp reads like a sine of about 19 mV pp.
 
