@@ -133,7 +133,8 @@ IBIAS.
 
 The threshold rises by 0.35 mV pp per code near 18 mV pp at tt, about 2 %,
 and every step that the record read rises (``make trim-record``,
-``runs/trim.txt``, threshold bench at tt, drawn core extracted):
+``runs/trim.txt``, threshold bench at tt, drawn core extracted, run with
+INR's capacitor still returned to VSS):
 
   ====  ============  ============
   Code  2 MHz range   20 MHz range

@@ -112,7 +112,7 @@ Run the tests: the Python tests, the drawn cells and their rule checks, then eve
 
     make test
 
-Both commands first install the Python packages they need (`requirements.txt`) with pip. The longer records are make targets whose results, failures included, are committed under `runs/`. The trim record was written on the circuit of this release. The crossings, drift, two-tone, VDD-tone, steady-tone and model-corner records were written on the circuit before the tap DAC, whose tap at code 10 has the same resistance and resistor mix, and were not run again: `make crossings` and `make drift` were started on this release's circuit and stopped for time before they finished. The untrimmed threshold at tt moved from 16.95 and 16.73 to 16.95 and 16.72 mV pp with the DAC (threshold bench, drawn core extracted, CI), at slow_cold from 20.51 and 21.06 to 20.47 and 20.95, and at fast_hot from 16.72 and 16.31 to 16.79 and 16.35. The false-flag record is older still: it was written before the threshold benches moved the ring and the ramp onto one power-up (commit 9b9fd44), before the filter and gain stages were flattened over temperature and before the gain ahead of the detector was lowered:
+Both commands first install the Python packages they need (`requirements.txt`) with pip. The longer records are make targets whose results, failures included, are committed under `runs/`. The trim record was written on this release's circuit with INR's capacitor still returned to VSS, which moves no DC level. The crossings, drift, two-tone, VDD-tone, steady-tone and model-corner records were written on the circuit before the tap DAC, whose tap at code 10 has the same resistance and resistor mix, and were not run again: `make crossings` and `make drift` were started on this release's circuit and stopped for time before they finished. The untrimmed threshold at tt moved from 16.95 and 16.73 to 16.95 and 16.72 mV pp with the DAC (threshold bench, drawn core extracted, CI), at slow_cold from 20.51 and 21.06 to 20.47 and 20.95, and at fast_hot from 16.72 and 16.31 to 16.79 and 16.35. The false-flag record is older still: it was written before the threshold benches moved the ring and the ramp onto one power-up (commit 9b9fd44), before the filter and gain stages were flattened over temperature and before the gain ahead of the detector was lowered:
 
 | Command | Record |
 |---|---|
