@@ -733,6 +733,16 @@ Ramp reading against the trim
    and held 8 us (2 MHz range) or 2.5 us (20 MHz range) each, and reads
    18.11 and 18.15 mV pp at tt. It prints the ramp's reading beside it.
 
+Tone switched on near the threshold
+   The first steady staircase at slow_cold started at 0.95 of the ramp's
+   reading (19.45 mV pp) and found FLAG already set, while a staircase from
+   0.90 of it set FLAG only at 20.03 mV pp (``signoff sim
+   signoff/hiprim_trim.toml trim --corner slow_cold``, extracted). A tone
+   switched on at full amplitude overshoots in the detector and latches the
+   comparator. The tone now rises from half to full amplitude over half the
+   settling time, and the staircase starts at 0.90 of a quick ramp's
+   reading, with a second try from 0.85.
+
 Start of the 20 MHz search
    The 20 MHz search starts five codes above the 2 MHz code. At ff, 27 C and
    1.2 V the 20 MHz code lies five codes higher (22 and 27), so FLAG was
