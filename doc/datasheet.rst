@@ -13,11 +13,11 @@ low-voltage MOS devices, rhigh, rppd and cap_cmim.
 
 The rail is AC-coupled through a 2 pF MIM capacitor into a gm-C band-pass
 filter with a Q of about 2.5. Two gain stages follow, then the signal
-detector, whose drain falls as the tone grows. The comparator, with a
-hysteresis of about 4 mV pp referred to the pin, compares the detector's
-string top with the replica's tap and drives FLAG. The hysteresis figure is
-the threshold bench's at tt (threshold less the level at which FLAG falls
-again), with the drawn core extracted.
+detector, whose drain falls as the tone grows. The comparator, with
+hysteresis referred to the pin (about 4 mV pp as the threshold bench's ramps
+read it at tt with the drawn core extracted, more than a steady ripple
+shows), compares the detector's string top with the replica's tap and drives
+FLAG.
 
 Ports
 -----
@@ -100,8 +100,10 @@ detector keeps the timer cleared until VDD can bias the macro.
 
 FLAG rises within 5 us of a 40 mV pp tone at the 2 MHz centre and within
 1 us at the 20 MHz centre, and stays low for an 8 mV pp tone. Once set, FLAG
-stays high until the ripple falls about 4 mV pp below the threshold at tt
-(3.0 to 6.2 mV pp over the crossings, ``make crossings``).
+stays high until the ripple falls below a release level under the threshold.
+The threshold bench reads the hysteresis as about 4 mV pp at tt (3.0 to
+6.2 mV pp over the crossings, ``make crossings``) from amplitude ramps, whose
+lag adds to it, so a steady ripple releases FLAG nearer the threshold.
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the
 VMON pin. Harmonics are filtered before the detector, so a 24 mV pp triangle
@@ -424,17 +426,17 @@ at slow_cold.
      - no model figure
      - startup_slow.quiet_us, us (the run's length)
 
-   * - Hysteresis at the pin, 2 MHz range
+   * - Hysteresis at the pin, ramp reading, 2 MHz range
      - none
      - 2.92 / 3.78 / 5.62
      - 2.14 / 2.99 / 4.61
-     - threshold.hysteresis_low_mvpp; model: threshold less release, mV pp
+     - threshold.hysteresis_low_mvpp; model: steady-state threshold less release, mV pp
 
-   * - Hysteresis at the pin, 20 MHz range
+   * - Hysteresis at the pin, ramp reading, 20 MHz range
      - none
      - 3.47 / 4.23 / 5.99
      - 2.14 / 2.84 / 4.39
-     - threshold.hysteresis_high_mvpp; model: threshold less release, mV pp
+     - threshold.hysteresis_high_mvpp; model: steady-state threshold less release, mV pp
 
 The threshold figures are readings of a slow amplitude ramp, taken at the
 first rise of FLAG. A steady tone sets FLAG slightly lower. Halving the ramp's
@@ -461,7 +463,7 @@ once failed run again in CI in ``signoff/hiprim_crossings.toml``.
    * - Condition
      - Threshold, 2 MHz range
      - Threshold, 20 MHz range
-     - Hysteresis, 2 MHz / 20 MHz
+     - Hysteresis at the pin, ramp reading, 2 MHz / 20 MHz
      - Hold after power-up
    * - ss, 1.08 V, 125 C, bcs passives
      - 16.73 mV pp

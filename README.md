@@ -42,7 +42,7 @@ The ac and noise benches start their operating point from the macro's settled po
 |---|---|---|---|---|---|
 | threshold, 2 MHz range | 13 to 25 mV pp | 16.95 / 16.86 | 20.47 / 20.41 | 16.79 / 16.37 | threshold; model |
 | threshold, 20 MHz range | 13 to 25 mV pp | 16.72 / 16.02 | 20.95 / 20.34 | 16.35 / 15.59 | threshold; model |
-| hysteresis at the pin, 2 MHz and 20 MHz | none | 3.78 and 4.23 mV pp | 2.92 and 3.47 mV pp | 5.62 and 5.99 mV pp | threshold |
+| hysteresis at the pin, ramp reading, 2 MHz and 20 MHz | none | 3.78 and 4.23 mV pp | 2.92 and 3.47 mV pp | 5.62 and 5.99 mV pp | threshold |
 | split of the two ranges' thresholds | at most 10 % | 1.4 % | 2.3 % | 2.7 % | threshold |
 | FLAG edges after the first rise during the ramp | 0 | 0 and 0 | 0 and 0 | 0 and 0 | threshold |
 | reading moved by halving the ramp rate, 2 MHz and 20 MHz | at most 2 % | no reading and 1.55 % |  |  | threshold_rate_low, threshold_rate_high |
