@@ -101,9 +101,11 @@ detector keeps the timer cleared until VDD can bias the macro.
 FLAG rises within 5 us of a 40 mV pp tone at the 2 MHz centre and within
 1 us at the 20 MHz centre, and stays low for an 8 mV pp tone. Once set, FLAG
 stays high until the ripple falls below a release level under the threshold.
-The threshold bench reads the hysteresis as about 4 mV pp at tt (3.0 to
-6.2 mV pp over the crossings, ``make crossings``) from amplitude ramps, whose
-lag adds to it, so a steady ripple releases FLAG nearer the threshold.
+The threshold bench reads the hysteresis from amplitude ramps, whose lag
+adds to it, as about 4 mV pp at tt (``signoff run signoff/hiprim.toml``, drawn
+core extracted) and 3.0 to 6.2 mV pp over the crossings (``make crossings``,
+run on the circuit before the tap DAC), so a steady ripple releases FLAG
+nearer the threshold.
 
 The threshold applies to the peak-to-peak of the in-band fundamental at the
 VMON pin. Harmonics are filtered before the detector, so a 24 mV pp triangle
